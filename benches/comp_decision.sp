@@ -12,6 +12,14 @@
 * kit clock buffer on vddd whose input comes from a 0.3 ns-edge pulse through 100 ohm; supplies
 * through 0.5 ohm; each output loaded by the D pin of one negative-edge flop on vddd plus 5 fF.
 * Clock: 26 MHz, 19.23 ns high (evaluate) and 19.23 ns low (reset).
+*
+* Figures on the cell's own nodes: node_peak_v, the highest level any node of the cell reaches over
+* the run, edge kicks included; and held_margin_mv, the margin to an allowance of 10 mV above vdda
+* left by the highest node of the cell 0.15 ns before each of the four clock edges of the run (the
+* end of each reset and evaluation half-cycle). A node driven to the rail reads 10 mV (the solver's
+* own tolerance is about 2 mV at 1.98 V); a node left floating above vdda reads negative, since it
+* keeps its edge kick for the rest of the half-cycle. A missing node or a failed measure prints
+* neither figure.
 
 .param vcm=0.9 vov=0.59m
 
@@ -49,6 +57,7 @@ cln outn 0 5f
 .control
 set num_threads=1
 save v(inp) v(inn) v(clkc) v(outp) v(outn) v(vdda) v(vddd)
+save v(xdut.dp) v(xdut.dn) v(xdut.lp) v(xdut.ln) v(xdut.sp) v(xdut.sn) v(xdut.tail)
 tran 10p 68n
 let ok = 1
 * rails as simulated (vdda and vddd are set by the corner)
@@ -90,6 +99,41 @@ if ok > 0
   echo "t_ns = $&t_ns"
 else
   echo "error: no decision time figure"
+end
+
+* nodes of the cell: peak over the run, and margin to vdda at the end of each half-cycle
+let nodes_ok = 1
+let node_peak = -100
+let held_min = 1e3
+foreach node xdut.dp xdut.dn xdut.lp xdut.ln xdut.sp xdut.sn xdut.tail outp outn
+  let pk = -100
+  meas tran pk max v($node) from=0 to=68n
+  if pk < -50
+    let nodes_ok = 0
+  end
+  if pk > node_peak
+    let node_peak = pk
+  end
+  foreach tend 9.85n 29.08n 48.31n 67.54n
+    let vh = -100
+    let vr = -100
+    meas tran vh find v($node) at=$tend
+    meas tran vr find v(vdda) at=$tend
+    if vh < -50 or vr < -50
+      let nodes_ok = 0
+    end
+    let mg = vr - vh
+    if mg < held_min
+      let held_min = mg
+    end
+  end
+end
+if nodes_ok > 0
+  let held_margin_mv = 10 + held_min*1e3
+  echo "node_peak_v = $&node_peak"
+  echo "held_margin_mv = $&held_margin_mv"
+else
+  echo "error: a node measure did not run, no node figures"
 end
 .endc
 .end

@@ -50,6 +50,51 @@ def test_decision_prints_time_for_right_side(tmp_path):
     _, logs = sim(proj, "comp_decision")
     t = figures(logs["tt"], "t_ns")
     assert len(t) == 1 and 0.05 < t[0] < 5
+    # every node of the mended latch is driven: the whole 10 mV allowance is left
+    held = figures(logs["tt"], "held_margin_mv")
+    peak = figures(logs["tt"], "node_peak_v")
+    assert len(held) == 1 and 9 < held[0] < 10.5
+    assert len(peak) == 1 and 1.79 < peak[0] < 2.1
+
+
+# two probe nodes beside the cell's own: one 100 mV above vdda (1.8 V at tt) from 41 to 50 ns,
+# so held at the end of the second reset only (48.31 ns); one kicked to 2.3 V inside the first
+# evaluation and back at the rail at every half-cycle's end
+PROBES = """vpa xdut.pa 0 pwl(0 1.8 40n 1.8 41n 1.9 50n 1.9 51n 1.8)
+vpb xdut.pb 0 pwl(0 1.8 15n 1.8 15.1n 2.3 15.2n 1.8)
+.control"""
+
+
+@pytest.mark.parametrize("order", ["xdut.pa xdut.pb", "xdut.pb xdut.pa"])
+def test_decision_node_figures_known_answer(tmp_path, order):
+    proj = scratch_project(tmp_path)
+    deck = proj / "benches" / "comp_decision.sp"
+    edit(deck, "\n.control", "\n" + PROBES)
+    edit(deck, "save v(xdut.dp)", "save v(xdut.pa) v(xdut.pb) v(xdut.dp)")
+    edit(deck, "foreach node xdut.dp", f"foreach node {order} xdut.dp")
+    _, logs = sim(proj, "comp_decision")
+    held = figures(logs["tt"], "held_margin_mv")
+    peak = figures(logs["tt"], "node_peak_v")
+    assert len(held) == 1 and abs(held[0] - (-90)) < 1
+    assert len(peak) == 1 and abs(peak[0] - 2.3) < 0.005
+
+
+def test_decision_missing_node_prints_no_node_figure(tmp_path):
+    proj = scratch_project(tmp_path)
+    edit(proj / "benches" / "comp_decision.sp", "foreach node xdut.dp",
+         "foreach node xdut.nosuch xdut.dp")
+    _, logs = sim(proj, "comp_decision")
+    assert figures(logs["tt"], "held_margin_mv") == []
+    assert figures(logs["tt"], "node_peak_v") == []
+
+
+def test_decision_failed_node_measure_prints_no_node_figure(tmp_path):
+    # the last half-cycle's end moved past the end of the run: its measures fail
+    proj = scratch_project(tmp_path)
+    edit(proj / "benches" / "comp_decision.sp", "48.31n 67.54n", "48.31n 80n")
+    _, logs = sim(proj, "comp_decision")
+    assert figures(logs["tt"], "held_margin_mv") == []
+    assert figures(logs["tt"], "node_peak_v") == []
 
 
 def test_decision_wrong_side_prints_no_figure(tmp_path):

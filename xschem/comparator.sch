@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: StrongARM latch and NOR output latch, supply vdda only, vss ground.
-clkc low: reset (dp, dn, ln, lp precharged to vdda; sp, sn low; the NOR latch holds the last decision).
+T {comparator: StrongARM latch and set-reset output latch, supply vdda only, vss ground.
+clkc low: reset (dp, dn, ln, lp precharged to vdda; sp, sn low; the output latch holds the last decision).
 clkc high: evaluate. inp > inn: dp falls faster, ln falls, sp rises, outn falls, outp rises (outp = 1, outn = 0).
 The decision stays on outp/outn through the reset phase until the next evaluation changes it,
 so the logic captures it on the falling edge of its clock.
@@ -136,47 +136,43 @@ C {devices/lab_pin.sym} 1780 -200 0 0 {name=l65 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 1820 -230 0 1 {name=l66 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1820 -170 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {NOR SR latch: outn = NOR(sp, outp), outp = NOR(sn, outn).
-In reset sp = sn = 0 and it holds the decision.
-NMOS 0.65/0.15; series PMOS 2/0.15 for a rise close to the fall.
+T {output latch: cross-coupled inverters, set by nfets from sp and sn.
+No series devices, so every node is driven by a gate at all times.
+In reset sp = sn = 0 and the inverters hold the decision.
 Each output drives the logic's D input (one flop) and its route.} 2000 -620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=Ml1c L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -500 0 0 {name=l69 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2120 -530 0 1 {name=l70 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2120 -470 0 1 {name=l71 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 2120 -500 0 1 {name=l72 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -380 0 0 {name=Ml1d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -380 0 0 {name=l73 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 2120 -410 0 1 {name=l74 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 2120 -350 0 1 {name=l75 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2120 -380 0 1 {name=l76 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 -200 0 0 {name=Ml1a L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2030 -200 0 0 {name=l77 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 2070 -230 0 1 {name=l78 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2070 -170 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2070 -200 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 -200 0 0 {name=Ml1b L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2230 -200 0 0 {name=l81 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2270 -230 0 1 {name=l82 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2270 -170 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2270 -200 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -500 0 0 {name=Ml2c L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -500 0 0 {name=l85 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2520 -530 0 1 {name=l86 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2520 -470 0 1 {name=l87 sig_type=std_logic lab=q2}
-C {devices/lab_pin.sym} 2520 -500 0 1 {name=l88 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -380 0 0 {name=Ml2d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -380 0 0 {name=l89 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2520 -410 0 1 {name=l90 sig_type=std_logic lab=q2}
-C {devices/lab_pin.sym} 2520 -350 0 1 {name=l91 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2520 -380 0 1 {name=l92 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 -200 0 0 {name=Ml2a L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2430 -200 0 0 {name=l93 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2470 -230 0 1 {name=l94 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2470 -170 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2470 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 -200 0 0 {name=Ml2b L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2630 -200 0 0 {name=l97 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2670 -230 0 1 {name=l98 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2670 -170 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2670 -200 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=Ms1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l69 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l70 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {Ms1, Ms2: set nfets 2/0.15, about five times the
+current of the 1/0.15 keeper pfet they overcome
+at every corner, so a set always wins} 2050 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=Ms2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l73 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l74 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 -200 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -400 0 0 {name=Mk1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=l77 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=l78 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l79 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=l80 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Mk1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l81 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2320 -230 0 1 {name=l82 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2320 -170 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 -200 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {Mk1, Mk2: keeper inverters, pfet 1/0.15 for the
+output's rise into the flop, nfet 0.65/0.15
+to hold the low side} 2250 -520 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=Mk2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -400 0 0 {name=l85 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2520 -430 0 1 {name=l86 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2520 -370 0 1 {name=l87 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2520 -400 0 1 {name=l88 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=Mk2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l89 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2520 -230 0 1 {name=l90 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2520 -170 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 -200 0 1 {name=l92 sig_type=std_logic lab=vss}

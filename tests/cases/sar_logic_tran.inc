@@ -1,7 +1,11 @@
 * Body of the transistor-level run of the conversion logic (sar_logic as the kit's cells).
-* Included by sar_logic_tt.sp and sar_logic_ss.sp, which set the corner, the temperature and the
-* parameter vddd. Run one of those by hand from the project's root after `make logic`:
+* Included by one deck for each crossing of the specification's ranges (sar_logic_tt.sp,
+* sar_logic_ss.sp, sar_logic_ss_hot.sp, sar_logic_ff_cold.sp, sar_logic_ff_hot_low.sp), which set
+* the corner, the temperature and the parameter vddd. tests/test_logic_tran.py runs them all; one
+* can be run by hand from the project's root after `make logic`:
 *     ngspice -b tests/cases/sar_logic_tt.sp
+* A folder without a .spiceinit holding `set ngbehavior=hsa` and `set ng_nomodcheck` spends minutes
+* expanding the netlist before the run starts.
 * Fixture: vddd through 0.5 ohm; clk 26 MHz (T = 38.4615 ns) from a vddd-level source through
 * 100 ohm with 0.3 ns edges, rising edge n at n*T; rst_n low from power-up, released at 3.3 T, so
 * E0 (the first rising edge after it) is at 4 T, the hold ends and smp rises on E11 = 15 T, and the
@@ -23,6 +27,12 @@
 * power of vddd over the conversion and over the hold, power from the clock source, run times.
 
 .include ../../build/logic/sar_logic.spice
+
+* settled transient
+* At the default trtol of 7 a flip-flop at ss, 85 C, 1.62 V took a D that rose 2.7 ns after its
+* clock edge. trtol=1 settles the run (half the step or a tenth of reltol moves no edge by 50 ps),
+* and KLU more than pays for its extra time points.
+.option klu trtol=1
 
 vsup vddd_src 0 {vddd}
 rsup vddd_src vddd 0.5
@@ -153,6 +163,7 @@ foreach i 9 8 7 6 5 4 3 2 1 0
   let both = pn + hn
   meas tran rest_max max both from=1082n to=1125n
   let dt = (t_mv - (26.5 - $i) * T - e) * 1e9
+  echo pair_move_ns_$i = $&dt
   if dt > move_worst_ns
     let move_worst_ns = dt
   end

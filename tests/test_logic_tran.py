@@ -1,0 +1,93 @@
+"""The logic's transistor-level run at the crossings of the specification's ranges."""
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NETLIST = ROOT / "build" / "logic" / "sar_logic.spice"
+CODE = 719
+
+# tt 27 C 1.8 V, ss -40 C 1.62 V, ss 85 C 1.62 V, ff -40 C 1.98 V, ff 85 C 1.62 V
+DECKS = ["sar_logic_tt.sp", "sar_logic_ss.sp", "sar_logic_ss_hot.sp", "sar_logic_ff_cold.sp",
+         "sar_logic_ff_hot_low.sp"]
+
+# without these two lines ngspice spends minutes expanding the netlist's 233 cells
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+JOBS = max(1, min(5, int(os.environ.get("LOGIC_TRAN_JOBS", "5"))))
+TIMEOUT_S = 1800
+
+
+def start(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = open(folder / "run.log", "w")
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, env=env)
+    return proc, log
+
+
+def run_all(decks, base):
+    """Runs each deck in its own folder, JOBS at a time; returns {deck name: (exit code, log)}."""
+    results = {}
+    waiting = list(decks)
+    running = {}
+    deadline = {}
+    while waiting or running:
+        while waiting and len(running) < JOBS:
+            deck = waiting.pop(0)
+            running[deck.name] = start(deck, base / deck.stem)
+            deadline[deck.name] = time.monotonic() + TIMEOUT_S
+        for name, (proc, log) in list(running.items()):
+            code = proc.poll()
+            if code is None and time.monotonic() > deadline[name]:
+                proc.kill()
+                proc.wait()
+                code = "timeout"
+            if code is not None:
+                log.close()
+                results[name] = (code, (base / Path(name).stem / "run.log").read_text())
+                del running[name]
+        time.sleep(1)
+    return results
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\S+)", log, re.M)
+    return float(found[-1]) if found else None
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    assert NETLIST.is_file(), f"{NETLIST.relative_to(ROOT)} is missing: run make logic"
+    return run_all([CASES / d for d in DECKS], tmp_path_factory.mktemp("logic_tran"))
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_crossing_passes(runs, deck):
+    code, log = runs[deck]
+    assert code == 0, f"{deck}: ngspice exit {code}"
+    fails = re.findall(r"^FAIL .*", log, re.M)
+    assert "sar_logic_tran: PASS" in log, f"{deck}: {fails or 'no verdict'}"
+    assert figure(log, "code") == CODE
+
+
+def test_missing_netlist_fails(tmp_path):
+    # the same tt deck with its include pointing at a netlist that does not exist
+    body = (CASES / "sar_logic_tran.inc").read_text()
+    body = body.replace("../../build/logic/sar_logic.spice", str(tmp_path / "none.spice"))
+    assert str(tmp_path / "none.spice") in body
+    (tmp_path / "tran.inc").write_text(body)
+    deck = (CASES / "sar_logic_tt.sp").read_text().replace("sar_logic_tran.inc",
+                                                           str(tmp_path / "tran.inc"))
+    (tmp_path / "deck.sp").write_text(deck)
+    results = run_all([tmp_path / "deck.sp"], tmp_path / "runs")
+    code, log = results["deck.sp"]
+    assert "sar_logic_tran: PASS" not in log
+    assert figure(log, "code") != CODE
