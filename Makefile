@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 BUILD    := build
 XSCHEMRC := xschem/xschemrc
 # The leaf cells drawn in xschem, netlisted one after another (see the xschem rule).
-XCELLS   := comparator cdac
+XCELLS   := comparator cdac bootstrap dac_sw
 
 .PHONY: all setup check-tools weights schematics logic test signoff clean
 all: schematics logic
