@@ -6,10 +6,11 @@ logic), product IP for the analog subsystem of a microcontroller platform. It is
 non-binary weights chosen by a search that maximises the worst-bit error tolerance under the
 array's layout rules; the logic forms the output code as the sum of the weights.
 
-Status: first landing. The weights, the array typed out from them, the conversion logic with its
-synthesis to the kit's transistor cells, and the comparator with its three benches are built. The
-bootstrapped switches, the bottom-plate switches, the top level and its benches come next; every
-row that they show stands in `signoff/pending`.
+Status: the whole converter converts on transistors at every corner. Every block is a first-cut
+schematic, the logic runs as the kit's transistor cells, and the conversion bench meets function_tt
+and function. The other whole-converter benches (dc_linearity, supply_bounce, power, stress), the
+drawn array, the model and the flow come next. Every row that they show stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -31,10 +32,17 @@ clocks of 26 MHz: two sampling, eleven decisions.
 |---|---|---|
 | weights | tools/weights.py writes rtl/weights.svh and spice/weights.spice | built |
 | cdac (one side) | xschem/cdac.sch, typed out by tools/cdac_netlist.py | built (schematic) |
-| comparator | xschem/comparator.sch: StrongARM latch, NOR output latch | built (schematic) |
+| comparator | xschem/comparator.sch: StrongARM latch, set-reset keeper latch | built (schematic) |
 | sar_logic | rtl/sar_logic.sv, synthesised to sky130_fd_sc_hd transistor cells | built |
-| bootstrap, dac_sw | xschem/ | not built yet |
-| sar_adc (top) | spice/sar_adc.spice | not built yet |
+| bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, clock buffers on vddd | built (schematic) |
+| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver, lvt pfet vcm switch | built (schematic) |
+| sar_adc (top) | spice/sar_adc.spice, hand-written, with estimated wire loads | built |
+
+The bottom-plate switches take a width parameter `scale`: 1 for b0 to b4, then 2, 4, 8, 16 and 32
+for b5 to b9, about 8 units of C_u a unit of scale. The reference capacitor R is tied to vcm.
+tools/codes.py reads the output codes of a whole-converter run from dout and rebuilds each one from
+the comparator's decisions at the logic's capture edges; a code that disagrees, a missing signal or
+a garbled record stops it with an error and no figure.
 
 ## Weights
 
@@ -61,26 +69,52 @@ run from the repository's root after `make`.
 
 | row | limit (design) | figure | corner | source and run |
 |---|---|---|---|---|
-| comp_decision | ≤ 5 ns (3 ns) | 1.12 ns | ss_cold | schematic, `signoff sim signoff/sar.toml comp_decision --corner ss_cold` |
-| comp_decision (record) | — | 0.79 ns / 0.61 ns | tt / ff_hot | schematic, the same with `--corner tt` / `ff_hot` |
+| function_tt, function | ≤ 2 LSB | 0.331 / 0.506 / 0.006 LSB | tt / ss_cold / ff_hot | schematic, whole converter with the logic as the kit's cells, `signoff sim signoff/sar.toml conversion --corner C` |
+| conversion codes (record) | — | 95, 583, 934 / 96, 582, 933 / 93, 583, 936 | tt / ss_cold / ff_hot | the same runs, inputs −0.8, +0.13, +0.8 of full scale (ideal 102.5, 581.5, 926.5) |
+| bootstrap_ron (own row) | ≤ 100 Ω (70) | 54.4 Ω | ss_cold | schematic, `signoff sim signoff/sar.toml bootstrap --corner ss_cold` |
+| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.121 / 0.043 / 0.077 LSB | ss_cold / tt / ff_hot | schematic, the same bench at each corner |
+| dac_settle (own row) | ≤ 0.5 LSB | 0.0124 LSB | ss_cold, vddd 1.57 V | schematic, `signoff sim signoff/sar.toml dac_settle --corner ss_cold` |
+| dac_vcm (own row) | ≤ 0.5 mV | 7.3e-6 mV | ss_cold, vddd 1.57 V | schematic, the same run |
+| comp_decision | ≤ 5 ns (3 ns) | 1.02 ns | ss_cold | schematic, `signoff sim signoff/sar.toml comp_decision --corner ss_cold` |
+| comp_decision (record) | — | 0.72 ns / 0.56 ns | tt / ff_hot | schematic, the same with `--corner tt` / `ff_hot` |
+| comp_held_node (own row) | ≥ 0 mV | 10 mV at every corner | all three | schematic, the decision bench: 10 mV less the most that any node of the cell stands above vdda at the end of a half-cycle |
+| comparator node peak (record) | — | 2.095 V (dp, dn, for 53 ps) | ff_hot | schematic, the decision bench's node_peak_v |
 | comp_noise | ≤ 0.8 mV rms (0.5) | 0.37 / 0.27 / 0.46 mV | tt / ss_cold / ff_hot | schematic, an estimate from .noise on the linearised integration phase, `signoff sim signoff/sar.toml comp_noise --corner C` |
 | comp_offset, σ of 30 samples | ≤ 5 mV (3; stretch row 3) | 2.60 mV | tt | schematic mismatch, `signoff sim signoff/sar.toml comp_offset --corner tt` |
 | comparator input capacitance | ≤ 50 fF | 36 fF (clkc high), 12 fF (reset) | ff_hot | schematic, an AC run at 10 MHz in a scratch deck (not a bench) |
-| comparator charge a decision | (50 µW budget) | 0.21 pC from vdda, about 8 µW at 2 MS/s | tt | schematic, a transient of the decision fixture (not a bench) |
-| logic and clock power | ≤ 150 µW | 50.5 µW (37.4 µW at ss, −40 C, 1.62 V) | tt | the kit's transistor cells, `ngspice -b tests/cases/sar_logic_tt.sp` (and `_ss.sp`) |
+| comparator charge a decision | (50 µW budget) | 0.21 pC from vdda, about 8 µW at 2 MS/s | tt | schematic, a transient of the decision fixture with the earlier NOR latch (not a bench, not rerun) |
+| logic and clock power | ≤ 150 µW | 50.5 µW (37.4 µW at ss, −40 C, 1.62 V) | tt | the kit's transistor cells, `ngspice -b tests/cases/sar_logic_tt.sp` (and `_ss.sp`), at the earlier default tolerances |
 | weights k_min | (maximised) | 0.0203 | — | tools/weights.py |
 | array unit C_u | ≈ 9.2 fF at tt | 9.245 fF per unit, 2.367 pF on b9 | tt | schematic, tests/test_cdac.py (ngspice AC) |
 
-Not met, or not built yet (every such row stands in `signoff/pending`): the whole converter's rows
-(function_tt, function, dc_linearity, supply_bounce, power), the model's (sndr, model_match), the
-logic's bench and flow rows, and the project's stress row. In a transient of the comparator's
-decision fixture at ff_hot some internal nodes rise above the 1.98 V rail (up to 2.13 V); the kit's
-own clock buffer reaches 2.015 V in the same run. The whole-converter stress bench will measure
-this (doc/failures.md).
+The conversion codes show a gain of about 1.018 against the ideal line, the top-plate parasitic
+of the switches, the comparator and the estimated routes; the line through the outer codes takes
+it out, as the best-fit line of dc_linearity will.
+
+Not met, or not built yet (every such row stands in `signoff/pending`): dc_linearity,
+supply_bounce, power, the model's rows (sndr, model_match), the logic's bench and flow rows, and
+the project's stress row. Scratch runs at ff_hot show devices past the stress limit in two cells,
+although no node is boosted past its plate: 2.578 V in the bootstrap's release inverter and
+2.100 V in the smallest bottom-plate switch's driver, against about 2.0 V for a kit inverter on the
+same rails (doc/failures.md). The stress bench comes with the other whole-converter benches.
+
+Three planted faults in signoff/sar.toml must each fail a row or a test: the comparator's input
+pair at the default length (comp_offset), the vcm switches at a quarter of their width
+(dac_settle, 18.3 LSB in a scratch run of the patched copy at ss_cold) and a reversed pair order
+in the logic (its Icarus test).
+
+## Simulation cost
 
 The logic synthesises to 233 cells (2,958 transistors; `make logic`, build/logic/sar_logic.stat).
-In ngspice it costs about 8 s a clock cycle and 140 s of set-up a run on its own, at tt and at ss
-(`tests/cases/sar_logic_tt.sp`, `_ss.sp`), which sets the cost of the whole-converter benches.
+Every deck that carries it runs `.option klu trtol=1`, because at the default trtol a flip-flop at
+ss, 85 C, 1.62 V took a late D (doc/failures.md); with KLU this costs no more wall time than the
+defaults. The logic's own test runs at five crossings of the specification's ranges
+(tests/test_logic_tran.py, 217 to 310 s a run).
+
+The conversion bench is 52.3 clock cycles (reset, the 11-cycle hold, three conversions). With the
+three corners running side by side on this 8-core machine it took 837 s of transient analysis at
+tt and 882 s at ss_cold, 16.0 and 16.9 s a clock cycle, so one conversion of 13 cycles costs
+about 210 s at tt and 220 s at ss_cold.
 
 ## Set-up and use
 

@@ -37,9 +37,29 @@ Seen: in a transient of the decision fixture at ff_hot (vdda 1.98 V) the output 
 node reached 2.11 V Vds, and the integrating nodes 2.08 to 2.13 V; the kit's own clock buffer's
 output reached 2.015 V in the same run.
 Cause: clock and input edges couple internal nodes of static and dynamic gates above their rail,
-so "a plain gate reads at most 1.98 V" does not hold on this kit at the fast corner.
-Fix: none yet. The stress row is measured by the whole-converter stress bench, which lands with
-the bootstrap; the finding stands open there (signoff/pending, row stress).
+so "a plain gate reads at most 1.98 V" does not hold on this kit at the fast corner. The stack
+node of the NOR latch is the one that stays there (next entry); the rest are kicks that decay.
+Fix: the output latch was replaced (next entry), and the stress row judges every device against
+1.98 V plus the printed overshoot of a reference inverter of the kit's cells. The remaining kicks
+at ff_hot are dp and dn at 2.095 V for 53 ps and ln and lp at 2.064 V for 180 ps, against 2.015 V
+for 70 ps at the kit's clkbuf_4 (comp_decision at ff_hot, schematic); the stress bench is not
+built yet.
+
+## Comparator: output-latch node held above vdda
+Seen: with the NOR SR latch, the node between the two series pfets of each NOR sat 105 to 162 mV
+above vdda at the end of an evaluation (tt, ss_cold) and peaked at 2.11 V at ff_hot.
+Cause: that node is cut off from both rails while the output is high and its set input is high,
+so it keeps the kick of the output's rising edge until the next reset.
+Fix: cross-coupled keeper inverters set by nfets from sp and sn (2/0.15 against a 1/0.15 keeper
+pfet), with no series devices, so every node is driven at all times. comp_decision now prints
+held_margin_mv (row comp_held_node): 10 at every corner, against about -105 mV (tt) and -162 mV
+(ss_cold) for the old latch. Decision time at ss_cold fell from 1.12 to 1.02 ns.
+
+## Comparator bench: a node held at the rail read as above it
+Seen: a first held-node figure (vdda less the node, against a min of 0) read -0.005 mV for nodes
+driven to the rail; outn read 1.980003 V on a 1.98 V rail.
+Cause: the solver's tolerance is about reltol times the voltage, 2 mV at 1.98 V.
+Fix: the figure is the margin to 10 mV above vdda.
 
 ## Logic: a new pair moved briefly towards the previous decision's side
 Seen: in the first transistor run of the synthesised logic at tt, on the falling edge that moves a
@@ -60,3 +80,85 @@ Fix: the delay chain uses dlygate4sd1_1, whose transistors are of sizes the othe
 Seen: Yosys's check flagged every output of the mapped netlist as undriven.
 Cause: Yosys did not know the kit cells' pin directions.
 Fix: the synthesis script reads the Liberty as black boxes first (read_liberty -lib).
+
+## Logic: a flip-flop took a late D at ss, 85 C, 1.62 V
+Seen: the logic's transistor test at ss, 85 C, vddd 1.62 V with `tran 0.5n` at the default
+tolerances flagged the first conversion valid; its edges moved by up to 359 ps against a settled
+run at the other crossings.
+Cause: at the default trtol of 7 the time step is too coarse for the kit's flip-flops, so the
+record shows a capture that no flip-flop makes.
+Fix: `.option klu trtol=1` in every deck that carries the logic. Half the step or a tenth of
+reltol then moves no edge by more than 25 ps and changes no code, and KLU keeps the wall time at
+0.7 to 1.0 times that of the defaults although the time points nearly double.
+
+## dac_sw: an nfet vcm switch does not conduct at ss_cold
+Seen: an nfet_01v8_lvt of 10 um as the vcm switch measured 74.5 kohm at ss_cold with vddd 1.57 V.
+Cause: with the plate at 0.9 V its gate-source voltage is only 0.67 V, and the body effect raises
+its threshold to about that.
+Fix: an lvt pfet with its gate driven to vss, so its gate-source voltage is 0.9 V whatever vddd
+is. The pfet_01v8_lvt has no model below L = 0.35 um ("could not find a valid modelname"), so it
+is drawn at 0.35 um.
+
+## dac_sw: stack node of the driver kicked below vss
+Seen: an nfet of the NAND that makes gcb saw 2.19 V Vds at ff_hot.
+Cause: with gh at the bottom of the stack, the middle node floated when y fell first, and the
+falling gh edge kicked it to -0.21 V.
+Fix: the input that falls first (y, hi, lo) is placed at the bottom of each stack.
+
+## dac_sw: driver node kicked above vddd
+Seen: gh reached 2.17 V at ff_hot from the gcb edge.
+Cause: coupling through the wide devices between the two nodes.
+Fix: a stronger holder on gh (0.2 um a unit of scale) and minimum-width coupling devices, which
+brought b9 to 2.062 V. The minimum-size b1 cell still reads 2.100 V (Vgd of Mgp1 at the return
+from vrefl) against 2.007 to 2.013 V at the kit's buf_2 outputs in the same scratch run, so it
+stands open under the stress row.
+
+## A MIM capacitor with MF above 1 simulated as one unit
+Seen: a scratch deck with `MF=256` on cap_mim_m3_1 settled perfectly.
+Cause: the kit's model reads only w, l and mult, so MF is ignored without a warning.
+Fix: repeat the instances (as the array does) or use the array's own netlist in every bench.
+
+## Bootstrap: the step collapsed at the switch's turn-off edge
+Seen: the bootstrap bench stopped with "Timestep too small" at a falling edge of smp.
+Cause: trapezoidal integration rings on the boosted gate's fast fall.
+Fix: the bench runs `.option method=gear reltol=1e-4`.
+
+## Bootstrap: a longer switch made the sampled error worse
+Seen: a first cut of 44/0.35, sized from a scan with an ideal gate drive to balance body effect
+against overlap feedthrough, read 0.86 LSB of differential sampled error at tt.
+Cause: the channel charge grows with L and adds to the error instead of cancelling it.
+Fix: a minimum-length switch (20/0.15, 0.55 LSB) plus a long-channel dummy (1.2/8, source and
+drain on the plate, gate on the boosted node) whose charge cancels the switch's overlap
+feedthrough: under 0.13 LSB at every corner.
+
+## Bootstrap: a bulk tied to the boot capacitor's bottom node
+Seen: about twice the sampled error of a bulk at vss, in the scan with an ideal gate drive.
+Cause: the bulk swings from 0 V in the hold to the input while tracking, and couples through the
+drain junction.
+Fix: the switch's bulk stays at vss. A pfet dummy with its n-well on the plate was also tried and
+dropped, because its charge hardly depends on the input.
+
+## Bootstrap: the previous sample leaked into the next
+Seen: a zero input read 0.08 LSB at ff_hot after a +0.54 V sample.
+Cause: the gate's charge in the hold depends on the plate voltage, which shifts the next boost.
+Fix: a 38 x 38 um boot capacitor, a 4 um recharge pfet, a 0.42/1 lift device and a slower release
+of the discharge device (0.42/4).
+
+## Bootstrap bench: a shared vcm coupled the resistance switch into the pair
+Seen: giving the on-resistance switch its own array moved the sampled error at tt from 0.09 to
+0.38 LSB.
+Cause: that array's sink and turn-off kicked the pair's vcm at their sampling instant.
+Fix: the on-resistance switch has its own vcm source, and the dummy was retuned from 2/8 to 1.2/8.
+
+## Bootstrap: devices past the stress limit at ff_hot
+Seen: a scratch run at ff_hot (vdda 1.98 V, vddd 1.93 V with 100 mV pp bounce, steps 0 to 1.5,
+1.5 to 0.3 and 0.3 to 1.5 V on the plate) read 2.578 V on the release inverter Mr1 and 2.466 V on
+Mdis, Min and Mgpf, against 1.996 V (1.98 V plus the 15.5 mV overshoot of a kit inv_1 on the same
+rails). The switch and its dummy read 1.90 V, so the boost itself stays behind the plate.
+Cause: at turn-on the boot capacitor's bottom node is kicked to about -0.38 V while the gate draws
+its charge, and at turn-off it falls faster than the gate, so gate less bottom node reaches about
+2.5 V.
+Fix: none yet. Starved buffers, a weaker top switch and a stronger discharge device each either
+left it or raised the sampled error to 2 LSB. Driving the bottom-node and gate pull-downs in step
+through one device, or cascoding Min, Mgpf and Mtop, are the next attempts; the stress row stands
+open in signoff/pending.
