@@ -4,45 +4,9 @@ Each test copies the decks, the configuration and the netlisted comparator into 
 project, changes one thing in a deck copy, and runs `signoff sim` there at tt. They need the
 netlist: run `make build/xschem/comparator.spice` first (a missing netlist fails the test).
 """
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "xschem" / "comparator.spice"
-
-
-def scratch_project(tmp_path):
-    assert NETLIST.is_file(), "netlist missing: run make build/xschem/comparator.spice"
-    proj = tmp_path / "proj"
-    for sub in ("signoff", "benches", "xschem"):
-        shutil.copytree(ROOT / sub, proj / sub)
-    (proj / "build" / "xschem").mkdir(parents=True)
-    shutil.copy(NETLIST, proj / "build" / "xschem" / "comparator.spice")
-    return proj
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text, f"{old!r} not in {path.name}"
-    path.write_text(text.replace(old, new))
-
-
-def sim(proj, bench, *extra):
-    out = proj / "out"
-    res = subprocess.run(["signoff", "sim", "--out", str(out), "signoff/sar.toml", bench,
-                          "--corner", "tt", *extra], cwd=proj, capture_output=True, text=True,
-                         timeout=900)
-    logs = {p.parent.name: p.read_text() for p in out.rglob("run.log")}
-    return res, logs
-
-
-def figures(log, name):
-    return [float(m) for m in re.findall(rf"^{name} = (\S+)", log, re.M)]
+from benchsim import edit, figures, scratch_project, sim
 
 
 def test_decision_prints_time_for_right_side(tmp_path):

@@ -1,0 +1,55 @@
+"""Scratch copies of the project for the benches' own tests, simulated with `signoff sim`."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def scratch_project(tmp_path, cells=("comparator",)):
+    """The configuration, decks, schematics and the named netlists, copied under tmp_path."""
+    proj = tmp_path / "proj"
+    for sub in ("signoff", "benches", "xschem", "spice", "tools"):
+        shutil.copytree(ROOT / sub, proj / sub)
+    (proj / "build" / "xschem").mkdir(parents=True)
+    for cell in cells:
+        netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+        assert netlist.is_file(), f"netlist missing: run make build/xschem/{cell}.spice"
+        shutil.copy(netlist, proj / "build" / "xschem")
+    return proj
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def command(proj, bench, *extra):
+    return ["signoff", "sim", "--out", str(proj / "out"), "signoff/sar.toml", bench,
+            "--corner", "tt", *extra]
+
+
+def logs_of(proj):
+    return {p.parent.name: p.read_text() for p in (proj / "out").rglob("run.log")}
+
+
+def sim(proj, bench, *extra):
+    res = subprocess.run(command(proj, bench, *extra), cwd=proj, capture_output=True, text=True,
+                         timeout=900)
+    return res, logs_of(proj)
+
+
+def sim_together(runs, timeout=900):
+    """Runs {key: (project, bench)} side by side; returns {key: logs}."""
+    procs = {key: subprocess.Popen(command(proj, bench), cwd=proj, stdout=subprocess.DEVNULL,
+                                   stderr=subprocess.DEVNULL)
+             for key, (proj, bench) in runs.items()}
+    for proc in procs.values():
+        proc.wait(timeout=timeout)
+    return {key: logs_of(proj) for key, (proj, _) in runs.items()}
+
+
+def figures(log, name):
+    return [float(m) for m in re.findall(rf"^{name} = (\S+)", log, re.M)]
