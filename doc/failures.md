@@ -162,3 +162,12 @@ Fix: none yet. Starved buffers, a weaker top switch and a stronger discharge dev
 left it or raised the sampled error to 2 LSB. Driving the bottom-node and gate pull-downs in step
 through one device, or cascoding Min, Mgpf and Mtop, are the next attempts; the stress row stands
 open in signoff/pending.
+
+## Sign-off: the function row found no schematic of the logic
+Seen: in the first whole `signoff run`, function_tt passed while the row function (every corner)
+stopped with "schematic of sar_logic: there is no file build/xschem/sar_logic.spice", and the
+conversion bench was never run at ss_cold or ff_hot; `signoff sim` at those corners had run.
+Cause: the logic was listed as a [[cell]] with a `netlist` key, and a row held at every corner
+looks for a schematic of each cell that its bench uses, falling back to the library's pattern.
+Fix: the logic's transistor netlist is the cell's `schematic`; a scratch configuration with one
+row at every corner on a bench that instantiates the logic then passed at all three corners.
