@@ -15,7 +15,7 @@ shares its net with another port stops the tool with an error, and nothing is wr
 Yosys left unconnected is left open (its own node) only if the kit's Liberty calls it an output.
 
 The file carries copies of the kit subcircuits it uses, unchanged, after the logic (--no-cells
-leaves them out). The sign-off command puts a [[cell]] netlist into a run's cells.spice as it is
+leaves them out). The sign-off command puts the cell's netlist into a run's cells.spice as it is
 and adds kit cells only for instances in the deck itself, while it drops a deck's own include of
 the kit's cell library; so a netlist of kit cells must carry them. ngspice ignores an identical
 second definition (with a warning) where a deck also instantiates one of these cells itself.
