@@ -53,3 +53,21 @@ def sim_together(runs, timeout=900):
 
 def figures(log, name):
     return [float(m) for m in re.findall(rf"^{name} = (\S+)", log, re.M)]
+
+
+def run_variants(tmp_path_factory, bench, cells, variants):
+    """One scratch project per variant, each deck edited by its (old, new) pairs, run together
+    at tt; returns {variant: run.log}."""
+    runs = {}
+    for name, edits in variants.items():
+        proj = scratch_project(tmp_path_factory.mktemp(name), cells)
+        for old, new in edits:
+            edit(proj / "benches" / f"{bench}.sp", old, new)
+        runs[name] = (proj, bench)
+    return {name: found["tt"] for name, found in sim_together(runs).items()}
+
+
+def one(log, name):
+    found = figures(log, name)
+    assert len(found) == 1, f"{name}: {found}"
+    return found[0]

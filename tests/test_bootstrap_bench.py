@@ -1,10 +1,9 @@
 """Short tests of the bootstrap bench's own measurements (benches/bootstrap.sp) at tt."""
 import pytest
 
-from benchsim import edit, figures, scratch_project, sim_together
+from benchsim import figures, one, run_variants
 
 CELLS = ("bootstrap", "cdac")
-DECK = "benches/bootstrap.sp"
 LSB = 1.2 / 515
 
 # a known resistor in place of the third switch, and a known extra drop at one input
@@ -29,19 +28,7 @@ VARIANTS = {
 
 @pytest.fixture(scope="module")
 def logs(tmp_path_factory):
-    runs = {}
-    for name, edits in VARIANTS.items():
-        proj = scratch_project(tmp_path_factory.mktemp(name), CELLS)
-        for old, new in edits:
-            edit(proj / DECK, old, new)
-        runs[name] = (proj, "bootstrap")
-    return {name: found["tt"] for name, found in sim_together(runs).items()}
-
-
-def one(log, name):
-    found = figures(log, name)
-    assert len(found) == 1, f"{name}: {found}"
-    return found[0]
+    return run_variants(tmp_path_factory, "bootstrap", CELLS, VARIANTS)
 
 
 def test_design_meets_its_rows(logs):

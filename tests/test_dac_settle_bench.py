@@ -1,10 +1,9 @@
 """Short tests of the DAC settling bench's own measurements (benches/dac_settle.sp) at tt."""
 import pytest
 
-from benchsim import edit, figures, scratch_project, sim_together
+from benchsim import figures, one, run_variants
 
 CELLS = ("dac_sw", "cdac")
-DECK = "benches/dac_settle.sp"
 LSB = 1.2 / 515
 C_TOP = 515 * 9.245e-15 + 60e-15
 C_KICK = 10e-15
@@ -27,19 +26,7 @@ VARIANTS = {
 
 @pytest.fixture(scope="module")
 def logs(tmp_path_factory):
-    runs = {}
-    for name, edits in VARIANTS.items():
-        proj = scratch_project(tmp_path_factory.mktemp(name), CELLS)
-        for old, new in edits:
-            edit(proj / DECK, old, new)
-        runs[name] = (proj, "dac_settle")
-    return {name: found["tt"] for name, found in sim_together(runs).items()}
-
-
-def one(log, name):
-    found = figures(log, name)
-    assert len(found) == 1, f"{name}: {found}"
-    return found[0]
+    return run_variants(tmp_path_factory, "dac_settle", CELLS, VARIANTS)
 
 
 def test_design_meets_its_rows(logs):
