@@ -12,8 +12,8 @@ XSCHEMRC := xschem/xschemrc
 # The leaf cells drawn in xschem, netlisted one after another (see the xschem rule).
 XCELLS   := comparator cdac bootstrap dac_sw
 
-.PHONY: all setup check-tools weights schematics logic test signoff clean
-all: schematics logic
+.PHONY: all setup check-tools weights schematics logic stress test signoff clean
+all: schematics logic stress
 
 # ---- set-up on a fresh machine: the Python packages the project imports ----
 # The EDA tools (ngspice, xschem, Yosys, Icarus, signoff) come with the machine; check-tools says
@@ -48,6 +48,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# ---- stress: the checks of every transistor of the boosted and switched cells ----
+stress: $(BUILD)/stress/checks.inc
+
+$(BUILD)/stress/checks.inc: tools/stress.py spice/sar_adc.spice $(addprefix $(BUILD)/xschem/,bootstrap.spice dac_sw.spice comparator.spice)
+	$(PYTHON) tools/stress.py checks --out $@
 
 -include mk/*.mk
 

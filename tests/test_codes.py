@@ -245,3 +245,55 @@ def test_garbled_levels_fail(tmp_path):
     rec = record(tmp_path / "r.txt", [1, 2, 3])
     res = run(tmp_path, rec, "--levels=-0.8,x,0.8")
     assert res.returncode == 2 and "mid_err_lsb" not in res.stdout
+
+
+# ---- six-input linearity and the shift of a mean ----
+
+def test_best_fit_error_known_bump():
+    levels = [-0.9, -0.54, -0.18, 0.18, 0.54, 0.9]
+    line = [515 + 520 * x for x in levels]
+    assert codes.best_fit_error(line, levels) == pytest.approx(0, abs=1e-9)
+    bumped = list(line)
+    bumped[2] += 3
+    # a least-squares line through six evenly spaced points moves by the bump's share
+    x = np.array(levels)
+    hat = 1 / 6 + (x[2] - x.mean()) ** 2 / np.sum((x - x.mean()) ** 2)
+    assert codes.best_fit_error(bumped, levels) == pytest.approx(3 * (1 - hat), rel=1e-9)
+
+
+def test_best_fit_error_any_order_and_gain():
+    levels = [0.9, -0.9, 0.18, -0.18, 0.54, -0.54]
+    found = [515 + 1.07 * 515 * x for x in levels]
+    found[0] += 2
+    x = np.array(levels)
+    hat = 1 / 6 + 0.81 / np.sum(x ** 2)
+    forward = codes.best_fit_error(found, levels)
+    backward = codes.best_fit_error(found[::-1], levels[::-1])
+    assert forward == pytest.approx(2 * (1 - hat), rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_best_fit_error_needs_distinct_levels():
+    with pytest.raises(codes.CodesError):
+        codes.best_fit_error([1, 2, 3], [0.1, 0.1, 0.2])
+    with pytest.raises(codes.CodesError):
+        codes.best_fit_error([1, 2], [0.1, 0.2])
+    with pytest.raises(codes.CodesError):
+        codes.best_fit_error([1, 2, 3], [0.1, 0.2])
+
+
+def test_mean_shift_known_answers():
+    quiet = [990, 990, 991, 990, 991, 991, 991, 991]
+    assert codes.mean_shift(quiet, [c + 1 for c in quiet]) == pytest.approx(1.0)
+    assert codes.mean_shift(quiet, [c - 2 for c in quiet]) == pytest.approx(2.0)
+    assert codes.mean_shift([c + 1 for c in quiet], quiet) == pytest.approx(1.0)
+    half = list(quiet)
+    half[0] += 4
+    assert codes.mean_shift(quiet, half) == pytest.approx(0.5)
+
+
+def test_mean_shift_needs_equal_counts():
+    with pytest.raises(codes.CodesError):
+        codes.mean_shift([1] * 8, [1] * 7)
+    with pytest.raises(codes.CodesError):
+        codes.mean_shift([1], [1])

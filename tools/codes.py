@@ -146,6 +146,31 @@ def mid_error(codes: list[int], levels: list[float]) -> float:
     return abs(c2 - (c1 + (c3 - c1) * (x2 - x1) / (x3 - x1)))
 
 
+def line_fit(codes: list[int], levels: list[float]) -> tuple[float, float]:
+    """Slope and offset of the least-squares line of code against level."""
+    if len(codes) != len(levels) or len(codes) < 3:
+        raise CodesError(f"{len(codes)} codes for {len(levels)} levels, not three or more of each")
+    if len(set(levels)) != len(levels):
+        raise CodesError("two levels are equal")
+    slope, offset = np.polyfit(np.asarray(levels, float), np.asarray(codes, float), 1)
+    return float(slope), float(offset)
+
+
+def best_fit_error(codes: list[int], levels: list[float]) -> float:
+    """Largest distance of a code from the least-squares line through all of them, in codes."""
+    slope, offset = line_fit(codes, levels)
+    x, y = np.asarray(levels, float), np.asarray(codes, float)
+    return float(np.max(np.abs(y - (slope * x + offset))))
+
+
+def mean_shift(quiet: list[int], bouncing: list[int]) -> float:
+    """Distance between the mean codes of the same inputs converted quiet and bouncing."""
+    if len(quiet) != len(bouncing) or len(quiet) < 2:
+        raise CodesError(f"{len(quiet)} quiet and {len(bouncing)} bouncing codes, "
+                         "not two or more of each")
+    return abs(float(np.mean(bouncing)) - float(np.mean(quiet)))
+
+
 def parse_levels(text: str) -> list[float]:
     try:
         return [float(x) for x in text.split(",")]
