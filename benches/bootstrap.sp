@@ -11,7 +11,7 @@ rd sd vddd 0.5
 vcm scm 0 {vcm}
 rcm scm cm 20
 
-* smp: eleven cycles of hold after reset, then 1.5 cycles of tracking every 13
+* smp tracks 1.5 cycles in 13 after the hold
 vck ck0 0 pulse(0 {vddd} {t0} 0.3n 0.3n {1.5*tclk-0.3n} {tper})
 rck ck0 ckin 100
 xks ckin 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2
@@ -37,7 +37,7 @@ ccn topn 0 36f
 cwp topp 0 60f
 cwn topn 0 60f
 
-* on-resistance: a third switch on its own array and vcm, inputs 0.3 to 1.5 V, 10k sink to ground
+* third switch for on-resistance
 vcmr scmr 0 {vcm}
 rcmr scmr cmr 20
 vir sr 0 pwl(0 0.3 {t0+0.5*tper} 0.3 {t0+0.5*tper+1n} 0.6 {t0+1.5*tper} 0.6 {t0+1.5*tper+1n} 0.9
@@ -49,11 +49,11 @@ ccr topr 0 36f
 cwr topr 0 60f
 rsink topr 0 10k
 
-* power-up: boot capacitors and top plates empty
+* power-up with empty capacitors
 .ic v(xbp.bt)=0 v(xbp.bb)=0 v(xbn.bt)=0 v(xbn.bb)=0 v(xbr.bt)=0 v(xbr.bb)=0
 + v(topp)=0 v(topn)=0 v(topr)=0
 
-* gear: with trap the step collapses at the switch's turn-off edge
+* gear, because with trap the time step collapses at the switch's turn-off edge
 .option method=gear reltol=1e-4
 
 .control

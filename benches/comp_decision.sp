@@ -1,25 +1,4 @@
-* comp_decision: comparator decision time at 0.59 mV overdrive, 0.9 V common mode
-*
-* Figure: t_ns, from clkc rising through half of vddd to the later of the two latched outputs
-* crossing half of vdda (outp rising, outn falling), at a differential input of +0.59 mV
-* (a quarter LSB). The output latch starts from the opposite decision: a first evaluation at
-* -0.59 mV must leave outp low and outn high, then the input steps to +0.59 mV during the reset
-* phase and the second evaluation must toggle both outputs. A wrong side in either evaluation,
-* an output that does not toggle, or a measure that did not run prints no figure.
-*
-* Fixture: each input from its source through 100 ohm (the sampling switch) onto about 5 pF of
-* top-plate array (one kit MIM capacitor, 50 um x 50 um) to vss, so kickback is real; clkc from a
-* kit clock buffer on vddd whose input comes from a 0.3 ns-edge pulse through 100 ohm; supplies
-* through 0.5 ohm; each output loaded by the D pin of one negative-edge flop on vddd plus 5 fF.
-* Clock: 26 MHz, 19.23 ns high (evaluate) and 19.23 ns low (reset).
-*
-* Figures on the cell's own nodes: node_peak_v, the highest level any node of the cell reaches over
-* the run, edge kicks included; and held_margin_mv, the margin to an allowance of 10 mV above vdda
-* left by the highest node of the cell 0.15 ns before each of the four clock edges of the run (the
-* end of each reset and evaluation half-cycle). A node driven to the rail reads 10 mV (the solver's
-* own tolerance is about 2 mV at 1.98 V); a node left floating above vdda reads negative, since it
-* keeps its edge kick for the rest of the half-cycle. A missing node or a failed measure prints
-* neither figure.
+* comp_decision
 
 .param vcm=0.9 vov=0.59m
 
@@ -29,7 +8,7 @@ ra sa vdda 0.5
 vsd sd 0 {vddd}
 rd sd vddd 0.5
 
-* inputs: -vov for the first decision, +vov from 35 ns (reset phase) for the measured one
+* inputs, -vov then +vov from 35 ns
 vip sp 0 pwl(0 {vcm-vov/2} 35n {vcm-vov/2} 36n {vcm+vov/2})
 vin sn 0 pwl(0 {vcm+vov/2} 35n {vcm+vov/2} 36n {vcm-vov/2})
 rsp sp inp 100
@@ -37,7 +16,7 @@ rsn sn inn 100
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 
-* clock: pulse through 100 ohm into a kit clock buffer on vddd; rises at 10 ns and 48.46 ns
+* clock through a kit buffer
 vck ck0 0 pulse(0 {vddd} 10n 0.3n 0.3n 18.93n 38.46n)
 rck ck0 ckin 100
 xck ckin 0 0 vddd vddd clkc sky130_fd_sc_hd__clkbuf_4
@@ -45,13 +24,13 @@ xck ckin 0 0 vddd vddd clkc sky130_fd_sc_hd__clkbuf_4
 * device under test
 xdut inp inn clkc outp outn vdda 0 comparator
 
-* loads: the logic's input cell (D of a negative-edge flop, clock and reset held high) plus 5 fF
+* flop d pin and 5 fF loads
 xfp vddd outp vddd 0 0 vddd vddd qp sky130_fd_sc_hd__dfrtn_1
 xfn vddd outn vddd 0 0 vddd vddd qn sky130_fd_sc_hd__dfrtn_1
 clp outp 0 5f
 cln outn 0 5f
 
-* the output latch starts at the opposite decision (outp low, outn high)
+* the output latch starts at the opposite decision, so the measured one must toggle it
 .ic v(outp)=0 v(outn)={vdd}
 
 .control
@@ -60,7 +39,7 @@ save v(inp) v(inn) v(clkc) v(outp) v(outn) v(vdda) v(vddd)
 save v(xdut.dp) v(xdut.dn) v(xdut.lp) v(xdut.ln) v(xdut.sp) v(xdut.sn) v(xdut.tail)
 tran 10p 68n
 let ok = 1
-* rails as simulated (vdda and vddd are set by the corner)
+* rails as simulated
 meas tran va_v find v(vdda) at=45n
 meas tran vd_v find v(vddd) at=45n
 if length(va_v) < 1 or length(vd_v) < 1
@@ -69,10 +48,10 @@ if length(va_v) < 1 or length(vd_v) < 1
 end
 let hva = va_v/2
 let hvd = vd_v/2
-* first evaluation (-vov): outp must end low and outn high
+* first evaluation at -vov
 meas tran p1 find v(outp) at=28n
 meas tran n1 find v(outn) at=28n
-* second evaluation (+vov): outp must end high and outn low
+* second evaluation at +vov
 meas tran p2 find v(outp) at=67n
 meas tran n2 find v(outn) at=67n
 let t_ck = -1
@@ -101,7 +80,9 @@ else
   echo "error: no decision time figure"
 end
 
-* nodes of the cell: peak over the run, and margin to vdda at the end of each half-cycle
+* node peaks and held levels
+* every node is read 0.15 ns before each clock edge, with a 10 mV allowance above vdda, so a
+* driven node reads about 10 mV and one left floating with its edge kick reads negative
 let nodes_ok = 1
 let node_peak = -100
 let held_min = 1e3

@@ -1,28 +1,4 @@
-* comp_noise: comparator input-referred noise (mV rms), an estimate
-*
-* ngspice has no periodic noise analysis, so this is an estimate from .noise on the linearised
-* integration phase, formed in three steps:
-* 1. A transient of one evaluation gives the integration time T: from clkc rising through half of
-*    vddd until the latch nodes' common mode has fallen to 95 % of vdda, i.e. until the latch's
-*    NMOS pair conducts and regeneration takes over. It also gives the mean common mode of the
-*    integrating nodes (the input pair's drains, xdut.dp and xdut.dn) over that time.
-* 2. The integration phase is then linearised: clkc is held high and the integrating nodes are
-*    held at that mean common mode through two 1 kH inductors (noiseless, open at every frequency
-*    of interest) from a source in this bench, the only way to give the integration phase a DC
-*    operating point. An .ac gives the gain H(f) from the comparator's own differential input
-*    v(inp)-v(inn) to v(xdut.dp)-v(xdut.dn), and a .noise gives the noise at that output.
-* 3. The input-referred density S(f) = onoise(f)^2 / |H(f)|^2 is integrated from 1 kHz to
-*    1/(2T), the noise bandwidth of integrating for T (a sinc^2 filter has the same white-noise
-*    bandwidth), which keeps the input pair's flicker noise down to 1 kHz. vn_mv is the root.
-* Noise currents at the integrating nodes divide out of the load, so the hold does not change S(f).
-* The 100 ohm source resistors' noise, filtered by the 5 pF array, is included (a few tens of uV;
-* the real top plate floats during conversion), which makes the figure slightly pessimistic.
-* Regeneration-phase noise, divided by the integration gain, is not in this estimate.
-*
-* Fixture as in the decision bench: each input through 100 ohm onto about 5 pF of top-plate array
-* (kit MIM capacitor), clkc from a kit clock buffer on vddd driven through 100 ohm by a 0.3 ns-edge
-* pulse, supplies through 0.5 ohm, each output loaded by the D pin of one negative-edge flop plus
-* 5 fF. KLU is not selected (it breaks .noise).
+* comp_noise
 
 .param vcm=0.9 ckv1=0 rhold=1e12 vhold=0
 
@@ -31,7 +7,7 @@ ra sa vdda 0.5
 vsd sd 0 {vddd}
 rd sd vddd 0.5
 
-* inputs: vid is the differential test source (on the inp side), both sides at vcm in DC
+* inputs at vcm, vid as test source
 vcm cm 0 {vcm}
 vid sp cm dc 0 ac 1
 rsp sp inp 100
@@ -39,7 +15,7 @@ rsn cm inn 100
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 
-* clock: one evaluation from about 10 ns in the transient; held high (ckv1 = vddd) for the noise
+* clock, held high for the noise
 vck ck0 0 pulse({ckv1} {vddd} 10n 0.3n 0.3n 18.93n 38.46n)
 rck ck0 ckin 100
 xck ckin 0 0 vddd vddd clkc sky130_fd_sc_hd__clkbuf_4
@@ -51,7 +27,10 @@ xfn vddd outn vddd 0 0 vddd vddd qn sky130_fd_sc_hd__dfrtn_1
 clp outp 0 5f
 cln outn 0 5f
 
-* hold of the integrating nodes for the linearised phase: open (1e12 ohm) in the transient
+* integrating node hold
+* two 1 kH inductors hold the integrating nodes at the transient's mean common mode, because the
+* integration phase has no dc operating point otherwise (noiseless, open at every frequency of
+* interest, and left open in the transient by rhold)
 vhx hx 0 {vhold}
 rhx hx hy {rhold}
 lhp hy xdut.dp 1k
@@ -59,11 +38,12 @@ lhn hy xdut.dn 1k
 
 .ic v(outp)=0 v(outn)={vdd}
 
+* KLU stays off because it breaks .noise
 .control
 set num_threads=1
 save v(clkc) v(vdda) v(vddd) v(xdut.dp) v(xdut.dn) v(xdut.lp) v(xdut.ln)
-* step 1: the integration time and the integrating nodes' mean common mode, from a transient.
-* Results pass between plots as shell variables (vectors stay in the plot that made them).
+* integration time and common mode
+* results pass between plots as shell variables, because vectors stay in the plot that made them
 tran 5p 25n
 let ok = 1
 let va_v = -1
@@ -100,7 +80,7 @@ set vds = "$&vd_v"
 set fstops = "$&fstop"
 set ok2 = 0
 if $ok1 > 0
-  * step 2: the linearised integration phase, clkc high and the integrating nodes held
+  * linearised integration phase
   alterparam ckv1 = $vds
   alterparam rhold = 1
   alterparam vhold = $vxs
@@ -117,7 +97,9 @@ if $ok1 > 0
   end
 end
 if $ok2 > 0
-  * step 3: gain and noise on the same frequency points, then the input-referred integral
+  * input-referred noise
+  * integrated from 1 kHz to 1/(2T), the noise bandwidth of integrating for T, with the source
+  * resistors' noise in and the regeneration phase's out
   ac dec 20 1k $fstops
   let h2 = mag((v(xdut.dp) - v(xdut.dn))/(v(inp) - v(inn)))^2
   set acplot = $curplot

@@ -1,18 +1,4 @@
-* comp_offset: comparator input offset of one mismatch sample (signed, mV)
-*
-* Figure: vos_mv, the differential input (inp - inn, at 0.9 V common mode) at which the decision
-* flips, found by a bisection in the control section: each step sets the differential input with
-* alterparam, resets and runs one reset phase and one evaluation, and reads the latched outputs
-* at the end of the evaluation. The search first checks that -40 mV gives outp low and +40 mV
-* gives outp high (else no figure), then halves the interval 12 times (80 mV / 4096, about
-* 0.02 mV), a fixed count. The run keeps its mismatch sample across alterparam and reset.
-* Transient noise is off, so each step is deterministic. A step whose outputs are not at opposite
-* rails, or whose measure did not run, prints no figure.
-*
-* Fixture as in the decision bench: each input through 100 ohm onto about 5 pF of top-plate array
-* (kit MIM capacitor), clkc from a kit clock buffer on vddd driven by a 0.3 ns-edge pulse through
-* 100 ohm, supplies through 0.5 ohm, each output loaded by the D pin of one negative-edge flop plus
-* 5 fF. The output latch starts at outp low, outn high.
+* comp_offset
 
 .param vcm=0.9 vx=0
 
@@ -28,7 +14,7 @@ rsn sn inn 100
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 
-* one evaluation: clkc rises at about 10 ns and is read at 27 ns (19.23 ns high at 26 MHz)
+* one evaluation, read at 27 ns
 vck ck0 0 pulse(0 {vddd} 10n 0.3n 0.3n 18.93n 38.46n)
 rck ck0 ckin 100
 xck ckin 0 0 vddd vddd clkc sky130_fd_sc_hd__clkbuf_4
@@ -45,7 +31,10 @@ cln outn 0 5f
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdda)
-* the search state lives in the const plot; each step's decision is copied out of its tran plot
+* bisection of the trip point
+* the run keeps its mismatch sample across alterparam and reset, and transient noise is off
+* the search state lives in the const plot, because each step's tran plot is destroyed once its
+* decision is copied out
 setplot const
 let lo = -40m
 let hi = 40m
@@ -65,7 +54,7 @@ while nstep < 14
   alterparam vx = $&x
   reset
   tran 20p 28n
-  * dec = 1 (outp high, outn low), 0 (outp low, outn high), -1 (not resolved or a measure failed)
+  * decision, -1 when unresolved
   let dec = -1
   let vp = -1
   let vn = -1

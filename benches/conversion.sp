@@ -51,11 +51,13 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* power-up: plates and boot capacitors empty, comparator latch defined
+* power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
 
+* trtol=1 keeps the time step fine enough for the kit's flip-flops, and KLU pays for the
+* extra time points
 .option klu trtol=1
 .control
 set num_threads=1

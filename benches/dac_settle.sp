@@ -1,8 +1,8 @@
-* dac_settle: bottom-plate switches on both arrays
+* dac_settle
 
 .param vd={vddd-0.05}
 
-* one side of the converter: the array with R at vcm, ten switches, top-plate wiring
+* one side of the converter
 .subckt side top h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 vrefh vrefl vcm vddd
 xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vcm cdac
 ctop top 0 60f
@@ -18,7 +18,7 @@ xs8 b8 h8 l8 vrefh vrefl vcm vddd 0 dac_sw scale=16
 xs9 b9 h9 l9 vrefh vrefl vcm vddd 0 dac_sw scale=32
 .ends side
 
-* a pair line of the logic: a kit buffer on vddd, its input through 100 ohm, 5 fF of route to each cell
+* pair line of the logic
 .subckt drive in out vddd
 rin in a 100
 xbuf a 0 0 vddd vddd out sky130_fd_sc_hd__buf_2
@@ -69,8 +69,9 @@ xpa toppa ha0 ha1 ha2 ha3 ha4 ha5 ha6 ha7 ha8 ha9 la0 la1 la2 la3 la4 la5 la6 la
 xna topna la0 la1 la2 la3 la4 la5 la6 la7 la8 la9 ha0 ha1 ha2 ha3 ha4 ha5 ha6 ha7 ha8 ha9
 + vrefha vrefla vcma vddda side
 
-* vcm return, a second converter: the pairs move at 10 ns, alternately to vrefh and vrefl, and
-* return at 60 ns with the top plates held at 0.9 V through 100 ohm as by the sampling switches
+* vcm return on a second converter
+* the pairs return at 60 ns with the top plates held through 100 ohm, as the sampling switches
+* hold them
 vsb sb 0 {vd}
 rsb sb vdddb 0.5
 vhb hb 0 1.5

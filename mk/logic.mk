@@ -1,8 +1,3 @@
-# pirouette-sar: the conversion logic. Synthesis of rtl/sar_logic.sv to the kit's sky130_fd_sc_hd
-# cells (Yosys, flow/synth.tcl) and its transistor-level netlist (tools/logic_spice.py).
-#   make logic        build/logic/sar_logic.spice, the subcircuit the benches simulate
-#   make logic-test   the logic's own tests: Icarus benches on the RTL and on the synthesised
-#                     netlist, and the netlist writer's tests
 LOGIC_DIR     := $(BUILD)/logic
 LOGIC_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,7 +7,7 @@ LOGIC_SOURCES := rtl/sar_logic.sv rtl/weights.svh flow/synth.tcl
 
 logic: $(LOGIC_DIR)/sar_logic.spice
 
-# The gate-level Verilog and the JSON netlist (the tests simulate the former).
+# synthesis
 logic-netlist: $(LOGIC_DIR)/sar_logic.json
 
 $(LOGIC_DIR)/sar_logic.json: $(LOGIC_SOURCES)

@@ -42,7 +42,7 @@ def sim(proj, bench, *extra):
 
 
 def sim_together(runs, timeout=900):
-    """Runs {key: (project, bench)} side by side; returns {key: logs}."""
+    """Runs {key: (project, bench)} side by side and returns {key: logs}."""
     procs = {key: subprocess.Popen(command(proj, bench), cwd=proj, stdout=subprocess.DEVNULL,
                                    stderr=subprocess.DEVNULL)
              for key, (proj, bench) in runs.items()}
@@ -56,8 +56,8 @@ def figures(log, name):
 
 
 def run_variants(tmp_path_factory, bench, cells, variants):
-    """One scratch project per variant, each deck edited by its (old, new) pairs, run together
-    at tt; returns {variant: run.log}."""
+    """One scratch project per variant, its deck edited by the (old, new) pairs, all run
+    together at tt. Returns {variant: run.log}."""
     runs = {}
     for name, edits in variants.items():
         proj = scratch_project(tmp_path_factory.mktemp(name), cells)

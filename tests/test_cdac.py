@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import weights  # noqa: E402
 
-CU_TT = 2e-15 * (2 + 0.15) ** 2   # the kit's MIM: 2 fF/um^2 on (w + 0.15)(l + 0.15), 2 x 2 um unit
+CU_TT = 2e-15 * (2 + 0.15) ** 2   # 2 fF/um^2 on (w + 0.15)(l + 0.15) for the 2 x 2 um unit
 
 
 def _netlist():

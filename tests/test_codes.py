@@ -28,9 +28,9 @@ def decisions_for(code):
 
 def record(path, conversions, delay=1e-9, swap=False, dout_of=None, valid_from=1,
            pulses=11, extra_columns=()):
-    """A synthetic wrdata record: reset for 2 T, then conversions of 13 T, and one more cycle 0.
+    """A synthetic wrdata record with 2 T of reset, conversions of 13 T and one more cycle 0.
 
-    The comparator answers `delay` after each clkc rise and holds through reset; dout and valid
+    The comparator answers `delay` after each clkc rise and holds through reset. dout and valid
     change on the rising edge of the next cycle 0."""
     n = len(conversions)
     t = np.arange(0, (2 + 13 * n + 1) * T, STEP)
@@ -83,7 +83,7 @@ def run(tmp_path, rec, *extra):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-# ---- rebuilding a code from its decisions ----
+# code from its decisions
 
 def test_rebuild_known_codes():
     assert codes.rebuild([1] + [0] * 10, W) == 512
@@ -98,7 +98,7 @@ def test_rebuild_wrong_count_fails():
         codes.rebuild([1] * 10, W)
 
 
-# ---- the record ----
+# the record
 
 def test_known_codes(tmp_path):
     want = [123, 515, 1000]
@@ -127,7 +127,7 @@ def test_relative_record_in_signoff_dir(tmp_path):
 
 
 def test_decision_taken_at_the_falling_edge(tmp_path):
-    # the comparator answers 10 ns into each evaluation; the rising edge still shows the last one
+    # answers 10 ns late, so the rising edge still shows the previous one
     rec = record(tmp_path / "r.txt", [333], delay=10e-9)
     assert codes.conversions(codes.read_record(rec), W)[0].rebuilt == 333
 
@@ -167,7 +167,7 @@ def test_extra_column_is_ignored(tmp_path):
     assert codes.conversions(codes.read_record(rec), W)[0].dout == 44
 
 
-# ---- the middle code's error ----
+# middle code error
 
 @pytest.mark.parametrize("mid, err", [(565, 0.0), (580, 15.0), (550, 15.0)])
 def test_mid_error(mid, err):
@@ -185,7 +185,7 @@ def test_mid_error_needs_three_increasing_levels():
         codes.mid_error([1, 2, 3], [0.8, 0.13, -0.8])
 
 
-# ---- missing or garbled input ----
+# missing or garbled input
 
 def test_missing_record_fails(tmp_path):
     res = run(tmp_path, tmp_path / "none.rec")
@@ -247,7 +247,7 @@ def test_garbled_levels_fail(tmp_path):
     assert res.returncode == 2 and "mid_err_lsb" not in res.stdout
 
 
-# ---- six-input linearity and the shift of a mean ----
+# linearity and mean shift
 
 def test_best_fit_error_known_bump():
     levels = [-0.9, -0.54, -0.18, 0.18, 0.54, 0.9]

@@ -1,9 +1,4 @@
-"""Short tests of the comparator benches' own measurements (decks in benches/).
-
-Each test copies the decks, the configuration and the netlisted comparator into a scratch
-project, changes one thing in a deck copy, and runs `signoff sim` there at tt. They need the
-netlist: run `make build/xschem/comparator.spice` first (a missing netlist fails the test).
-"""
+"""Short tests of the comparator benches' own measurements."""
 import pytest
 
 from benchsim import edit, figures, scratch_project, sim
@@ -14,16 +9,16 @@ def test_decision_prints_time_for_right_side(tmp_path):
     _, logs = sim(proj, "comp_decision")
     t = figures(logs["tt"], "t_ns")
     assert len(t) == 1 and 0.05 < t[0] < 5
-    # every node of the mended latch is driven: the whole 10 mV allowance is left
+    # every node is driven, so the whole 10 mV allowance is left
     held = figures(logs["tt"], "held_margin_mv")
     peak = figures(logs["tt"], "node_peak_v")
     assert len(held) == 1 and 9 < held[0] < 10.5
     assert len(peak) == 1 and 1.79 < peak[0] < 2.1
 
 
-# two probe nodes beside the cell's own: one 100 mV above vdda (1.8 V at tt) from 41 to 50 ns,
-# so held at the end of the second reset only (48.31 ns); one kicked to 2.3 V inside the first
-# evaluation and back at the rail at every half-cycle's end
+# two probe nodes beside the cell's own, one 100 mV above vdda across the end of the second
+# reset (48.31 ns) and one kicked to 2.3 V in the first evaluation but back at the rail by each
+# half-cycle's end
 PROBES = """vpa xdut.pa 0 pwl(0 1.8 40n 1.8 41n 1.9 50n 1.9 51n 1.8)
 vpb xdut.pb 0 pwl(0 1.8 15n 1.8 15.1n 2.3 15.2n 1.8)
 .control"""
@@ -53,7 +48,7 @@ def test_decision_missing_node_prints_no_node_figure(tmp_path):
 
 
 def test_decision_failed_node_measure_prints_no_node_figure(tmp_path):
-    # the last half-cycle's end moved past the end of the run: its measures fail
+    # the last half-cycle's end moved past the end of the run, so its measures fail
     proj = scratch_project(tmp_path)
     edit(proj / "benches" / "comp_decision.sp", "48.31n 67.54n", "48.31n 80n")
     _, logs = sim(proj, "comp_decision")
@@ -62,7 +57,7 @@ def test_decision_failed_node_measure_prints_no_node_figure(tmp_path):
 
 
 def test_decision_wrong_side_prints_no_figure(tmp_path):
-    # the overdrive's sign swapped: the output latch never toggles the expected way
+    # with the overdrive's sign swapped the output latch never toggles the expected way
     proj = scratch_project(tmp_path)
     edit(proj / "benches" / "comp_decision.sp", ".param vcm=0.9 vov=0.59m",
          ".param vcm=0.9 vov=-0.59m")
@@ -71,9 +66,8 @@ def test_decision_wrong_side_prints_no_figure(tmp_path):
 
 
 def test_offset_sign_follows_the_inputs(tmp_path):
-    # the same two mismatch samples with the comparator mirrored (inp with inn and outp with
-    # outn swapped at its pins): the trip point must change sign (known answer -vos, to the
-    # bisection step of 0.02 mV)
+    # the same two mismatch samples with the comparator mirrored at its pins give -vos, to the
+    # bisection step of 0.02 mV
     proj = scratch_project(tmp_path)
     _, logs = sim(proj, "comp_offset", "--samples", "2")
     edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
@@ -89,7 +83,7 @@ def test_offset_sign_follows_the_inputs(tmp_path):
 
 
 def test_offset_wrong_sign_prints_no_figure(tmp_path):
-    # inputs swapped but not outputs: outp is high at -40 mV, which the search must refuse
+    # inputs swapped but not outputs, so outp is high at -40 mV and the search must refuse
     proj = scratch_project(tmp_path)
     edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
          "xdut inn inp clkc outp outn vdda 0 comparator")
@@ -101,7 +95,7 @@ def test_offset_wrong_sign_prints_no_figure(tmp_path):
 
 
 def test_noise_missing_measure_prints_no_figure(tmp_path):
-    # a level the latch nodes never reach: the integration time can't be measured
+    # a level the latch nodes never reach leaves the integration time unmeasured
     proj = scratch_project(tmp_path)
     edit(proj / "benches" / "comp_noise.sp", "let lend = 0.95*va_v", "let lend = -1*va_v")
     _, logs = sim(proj, "comp_noise")

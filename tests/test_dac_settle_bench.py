@@ -10,7 +10,7 @@ C_KICK = 10e-15
 
 # 1.2 V through 10 fF onto the p top plate after the measured edge, before the settled value
 KICK = "vkick kick 0 pwl(0 0 40n 0 41n 1.2)\nckick toppa kick 10f\n"
-# one pair of the return half kept at its reference: the first plates measured or the last
+# one pair of the return half kept at its reference, among the first plates measured or the last
 KEEP = "vkeep keep 0 pulse(0 {vd} 10n 0.3n 0.3n 1u 2u)\n"
 
 VARIANTS = {

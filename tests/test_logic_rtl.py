@@ -1,15 +1,4 @@
-"""Icarus benches of the conversion logic (rtl/sar_logic.sv), run from pytest.
-
-tests/rtl/tb_order.sv   decision-to-pair order, smp and clkc edges, dout, against a scripted comparator
-tests/rtl/tb_codes.sv   codes of an ideal Vcm-based array with the weights file's weights, within 1
-tests/rtl/tb_reset.sv   reset, power-up, the 11-cycle hold, valid, no unknown output
-
-Each bench runs on the RTL with the project's weights, on the RTL with a second weight set, and on
-the synthesised netlist (the kit's cell models). Planted slips (tests/faults/logic_*.patch, applied to a copy of the RTL: a
-swapped edge, a swapped pair order, a factor of two in dout, ...) must make a bench fail, and a missing or
-garbled weights file must stop compilation. Each bench prints 'PASS <bench> checks=N ...' or FAIL
-lines; a run without its PASS line, with any FAIL line, or with too few checks fails here.
-"""
+"""Icarus benches of the conversion logic, run from pytest."""
 
 import os
 import re
@@ -28,7 +17,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_VERILOG = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 NETLIST = ROOT / "build" / "logic" / "sar_logic.v"
 
-# least number of checks each bench must report (a bench that silently checks less fails)
+# fewest checks each bench must report
 MIN_CHECKS = {"order": 600, "codes": 64, "reset": 5000}
 
 
@@ -74,7 +63,7 @@ def rtl_copy(tmp_path, text=None, weights=None):
     return d
 
 
-# ---- the RTL with the project's weights ----
+# RTL with the project's weights
 
 @pytest.mark.parametrize("bench", ["order", "codes", "reset"])
 def test_rtl(bench, tmp_path):
@@ -83,7 +72,7 @@ def test_rtl(bench, tmp_path):
     assert checks >= MIN_CHECKS[bench], out
 
 
-# ---- the RTL with another weight set (W = 544), unchanged ----
+# RTL with another weight set
 
 @pytest.mark.parametrize("bench", ["order", "codes"])
 def test_rtl_other_weights(bench, tmp_path):
@@ -94,7 +83,7 @@ def test_rtl_other_weights(bench, tmp_path):
     assert checks >= MIN_CHECKS[bench], out
 
 
-# ---- the synthesised netlist with the kit's cell models ----
+# synthesised netlist
 
 @pytest.fixture(scope="module")
 def netlist():
@@ -110,8 +99,8 @@ def test_netlist(bench, netlist, tmp_path):
     models = [CELL_VERILOG / "primitives.v", CELL_VERILOG / "sky130_fd_sc_hd.v"]
     for m in models:
         assert m.is_file(), f"the kit's cell models are missing: {m}"
-    # the kit's functional models: 100 ps clock-to-output on the flip-flops, zero on gates; the
-    # delay cells of the pair-drive window take their own 0.2 ns model (the kit's has none)
+    # the window's delay cells take a 0.2 ns model of their own because the kit's functional
+    # model has no delay, and flip-flops get 100 ps clock-to-output
     ok, out, checks = run_bench(bench, [netlist, BENCH_DIR / "cell_dlygate4sd1_1.v"] + models,
                                 ROOT / "rtl", tmp_path,
                                 defines=["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1",
@@ -120,7 +109,7 @@ def test_netlist(bench, netlist, tmp_path):
     assert checks >= MIN_CHECKS[bench], out
 
 
-# ---- planted slips: each patch in tests/faults/logic_*.patch must fail the benches it names ----
+# planted slips
 
 FAULTS = sorted((ROOT / "tests" / "faults").glob("logic_*.patch"))
 
@@ -135,7 +124,6 @@ def test_planted_slip_fails(patch, tmp_path):
     assert text.startswith("Deliberate test bug"), patch
     benches = re.search(r"^Must fail: (.+)$", text, re.M).group(1).split()
     d = rtl_copy(tmp_path)
-    # The copy is laid out as the repository is, so the patch applies with -p1 from tmp_path.
     res = subprocess.run([tool("patch"), "-p1", "--batch", "-i", str(patch)], cwd=tmp_path,
                          capture_output=True, text=True)
     assert res.returncode == 0, f"{patch.name} no longer applies to the RTL:\n{res.stdout}{res.stderr}"
@@ -144,7 +132,7 @@ def test_planted_slip_fails(patch, tmp_path):
         assert not ok, f"{bench} passed with the planted slip {patch.name}"
 
 
-# ---- missing or garbled inputs ----
+# missing or garbled inputs
 
 def test_missing_weights_fails(tmp_path):
     d = tmp_path / "rtl"

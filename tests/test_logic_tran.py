@@ -1,4 +1,4 @@
-"""The logic's transistor-level run at the crossings of the specification's ranges."""
+"""The logic's transistor-level run at five corners of process, supply and temperature."""
 import os
 import re
 import subprocess

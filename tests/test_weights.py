@@ -13,13 +13,13 @@ import weights  # noqa: E402
 
 
 def test_tolerance_known_values():
-    # Binary weights leave no redundancy: every k is exactly 0.
+    # binary weights leave no redundancy
     assert weights.tolerances([1, 2, 4, 8, 16]) == [0.0, 0.0, 0.0]
-    # 1 2 3 4: k_2 = (1+1+2-3)/sqrt(1+1+4) = 1/sqrt(6); k_3 = (1+6-4)/sqrt(1+14) = 3/sqrt(15).
+    # for 1 2 3 4, k_2 = (1+1+2-3)/sqrt(1+1+4) and k_3 = (1+6-4)/sqrt(1+14)
     k = weights.tolerances([1, 2, 3, 4])
     assert k[0] == pytest.approx(1 / math.sqrt(6), rel=1e-12)
     assert k[1] == pytest.approx(3 / math.sqrt(15), rel=1e-12)
-    # A capacitor larger than everything below it gives a negative tolerance, not a clipped one.
+    # a capacitor above the running sum gives a negative tolerance, not a clipped one
     assert weights.tolerances([1, 2, 8])[0] == pytest.approx((4 - 8) / math.sqrt(6))
 
 
@@ -32,7 +32,7 @@ def test_ten_capacitor_answer():
 
 
 def _rules_hold(w):
-    """The architecture's layout rules, written out independently of the search."""
+    """The layout rules, written out independently of the search."""
     if w[0] != 1 or list(w) != sorted(w):
         return False
     if any(w[i] > 1 + sum(w[:i]) for i in range(len(w))):

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Types out xschem/cdac.sch, one side of the capacitor array, from the generated weights file.
-
-Every unit is its own sky130_fd_pr__cap_mim_m3_1 instance, 2 x 2 um (about 9.2 fF at tt: the
-kit's 2 fF/um^2 on (w + 0.15)(l + 0.15)), so each unit takes its own mismatch draw; no m= or MF
-above 1 is used. The MIM's top plate (c0) is the array's top plate, the comparator's input; its
-bottom plate (c1, metal3) goes to the unit's bottom-plate net. Capacitor i has w_i units on
-bottom-plate net b<i>; the reference capacitor R is one unit on br.
-
-Ports, in this order: top b0 .. b(N-1) br. The units are placed in rows, one row a capacitor,
-only to keep the drawing readable: the drawn array is laid out separately.
-"""
+"""Types out xschem/cdac.sch, one side of the capacitor array, from the generated weights file."""
 from __future__ import annotations
 
 import argparse
@@ -19,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from weights import WeightsError, read_spice_weights  # noqa: E402
 
-UNIT_W = 2   # um: C_u = 2 x 2 um, sized for kT/C and matching in the architecture's budgets
+UNIT_W = 2   # um, about 9.2 fF at tt, sized for kT/C and matching
 UNIT_L = 2
 PITCH_X = 60
 PITCH_Y = 120
@@ -42,6 +32,7 @@ def schematic(w: tuple[int, ...]) -> str:
     for j, p in enumerate(ports):
         out.append(f"C {{devices/iopin.sym}} -200 {j * 40} 0 0 {{name=p{j + 1} lab={p}}}")
     groups = [("br", 1)] + [(f"b{i}", x) for i, x in enumerate(w)]
+    # one instance a unit, so that each unit takes its own mismatch draw
     y = 0
     n = 0
     for net, count in groups:

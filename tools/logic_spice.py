@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Write a Yosys-synthesised netlist (write_json) as a SPICE subcircuit of the kit's transistor cells.
-
-    python3 tools/logic_spice.py --json build/logic/sar_logic.json --top sar_logic \
-        --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-        --liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-        --out build/logic/sar_logic.spice [--no-cells]
-
-The subcircuit's ports are the module's ports in declaration order, each vector MSB first with the
-bit index appended (ph[9] -> ph9), then the supplies vddd and vss. Every cell instance connects by
-pin NAME to the kit subcircuit's own port order; VPWR and VPB go to vddd, VGND and VNB to vss.
-Constants must already be tie cells (Yosys hilomap): a constant, undefined or multi-bit pin
-connection, a cell the kit lacks, a pin the kit cell lacks, an unconnected input, or a port that
-shares its net with another port stops the tool with an error, and nothing is written. A pin that
-Yosys left unconnected is left open (its own node) only if the kit's Liberty calls it an output.
-
-The file carries copies of the kit subcircuits it uses, unchanged, after the logic (--no-cells
-leaves them out). The sign-off command puts the cell's netlist into a run's cells.spice as it is
-and adds kit cells only for instances in the deck itself, while it drops a deck's own include of
-the kit's cell library; so a netlist of kit cells must carry them. ngspice ignores an identical
-second definition (with a warning) where a deck also instantiates one of these cells itself.
-"""
+"""Writes a Yosys netlist (write_json) as a SPICE subcircuit of the kit's transistor cells."""
 
 import argparse
 import json
@@ -128,7 +108,7 @@ def load_module(path, top):
 
 def convert(mod, top, kit_ports, lib_dirs):
     """Return (spice lines of the subcircuit, Counter of cell types, port names)."""
-    # ---- ports ----
+    # ports
     port_names, port_of_bit = [], {}
     for pname, port in mod["ports"].items():
         bits = port.get("bits")
@@ -148,7 +128,7 @@ def convert(mod, top, kit_ports, lib_dirs):
             port_of_bit[bit] = name
             port_names.append(name)
 
-    # ---- internal net names: a visible Yosys name where there is one ----
+    # internal net names
     net_name = dict(port_of_bit)
     used = set(port_names) | set(SUPPLIES)
     for nname, net in sorted(mod["netnames"].items(),
@@ -174,7 +154,7 @@ def convert(mod, top, kit_ports, lib_dirs):
             net_name[bit] = f"n{bit}"
         return net_name[bit]
 
-    # ---- cells ----
+    # cells
     lines, counts, inst_used = [], Counter(), set()
     for cname in sorted(mod["cells"]):
         cell = mod["cells"][cname]
@@ -235,6 +215,7 @@ def write(args):
         out.append("* The kit subcircuits used follow the logic, copied unchanged from the kit.")
     out.append("")
     out += body
+    # signoff drops a deck's own include of the kit's cell library, so the netlist carries the cells
     if not args.no_cells:
         out.append("")
         out.append("* ---- kit cells used (copied from sky130_fd_sc_hd.spice) ----")

@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""Redundant non-binary capacitor weights for the pirouette-sar array.
-
-The array has a reference capacitor R (weight 1, always at vcm) and N switched capacitors
-w0 .. w(N-1), in units of one cap_mim_m3_1 unit C_u; the total weight is W = 1 + sum(w).
-Decision d_k (k = 1 .. N) moves the k-th largest capacitor, index N - k.
-
-Worst-bit error tolerance, after OpenSAR ("OpenSAR: An Open Source Automated End-to-end SAR ADC
-Compiler", ICCAD 2021, section IV-C, equations 8 and 9), with one unit mismatch sigma for all:
-
-    k_i = (1 + sum_{j<i} w_j - w_i) / sqrt(1 + sum_{j<i} w_j^2),   i >= 2
-
-The numerator is the redundancy left after capacitor i moves (how far a wrong decision there
-can still be recovered, in units); the denominator is the mismatch sigma of everything below it.
-The search maximises min_i k_i.
-
-Layout rules (same paper, section IV-B), as the architecture states them:
-  - weights non-decreasing; R = w0 = 1; every weight an integer number of units;
-  - the row-interleaved LSB group is R, w0 .. w(m-1); w1 .. w(m-1) are even; its sum is H;
-  - the array is a rectangular grid with H rows, one column or more per column MSB;
-  - the lowest column MSB w(m) is at most H, the next w(m+1) equals H, the rest are even
-    multiples of H;
-  - the bound Wmin < W <= Wmax (512 < W <= 544 for ten capacitors).
-Every weight also keeps w_i <= 1 + sum_{j<i} w_j (a non-negative tolerance), without which a
-wrong decision could never be recovered and the conversion would not converge.
-
-Ties on min k are broken by the smaller W (less array), then by the larger second-worst k, then
-by the weights themselves, so the answer is unique.
-
-Writes the one generated weights file in two forms: a SystemVerilog include and a SPICE .param
-include. read_spice_weights() reads the latter back for the project's other tools.
-"""
+"""Redundant non-binary capacitor weights for the pirouette-sar array."""
 from __future__ import annotations
 
 import argparse
@@ -47,8 +17,8 @@ class WeightsError(Exception):
 @dataclass(frozen=True)
 class Weights:
     w: tuple[int, ...]          # w0 .. w(N-1), non-decreasing
-    lsb_count: int              # m: the LSB group is R, w0 .. w(m-1)
-    rows: int                   # H: the LSB group's sum, the array's rows
+    lsb_count: int              # m, the LSB group is R and w0 .. w(m-1)
+    rows: int                   # H, the LSB group's sum and the array's rows
 
     @property
     def total(self) -> int:
@@ -64,13 +34,17 @@ class Weights:
 
     @property
     def columns(self) -> int:
-        """Grid columns: one for the LSB group, one for the lowest column MSB (with dummies
-        filling it to H), and w/H for each of the others."""
+        """Grid columns. The LSB group and the lowest column MSB (filled to H with dummies) take
+        one each, and every other capacitor takes w/H."""
         return 2 + sum(x // self.rows for x in self.w[self.lsb_count + 1:])
 
 
 def tolerances(w) -> list[float]:
-    """k_i for i = 2 .. N-1 (OpenSAR eq. 8 and 9)."""
+    """Worst-bit error tolerances k_i for i = 2 .. N-1, with one unit mismatch sigma for all.
+
+    k_i = (1 + sum_{j<i} w_j - w_i) / sqrt(1 + sum_{j<i} w_j^2), after "OpenSAR: An Open Source
+    Automated End-to-end SAR ADC Compiler" (ICCAD 2021), section IV-C, equations 8 and 9.
+    """
     out = []
     for i in range(2, len(w)):
         below = w[:i]
@@ -79,8 +53,8 @@ def tolerances(w) -> list[float]:
 
 
 def search(n: int = 10, wmin: int = 512, wmax: int = 544) -> Weights:
-    """The weights that maximise the worst-bit tolerance under the layout rules and the bound
-    wmin < W <= wmax. Raises WeightsError when no weights satisfy them."""
+    """The weights that maximise the worst-bit tolerance under the layout rules of OpenSAR
+    (section IV-B) and the bound wmin < W <= wmax. Raises WeightsError when none satisfy them."""
     if n < 4:
         raise WeightsError(f"{n} capacitors: the layout rules need at least 4 (two LSBs, two column MSBs)")
     if not 0 < wmin < wmax:
@@ -92,13 +66,13 @@ def search(n: int = 10, wmin: int = 512, wmax: int = 544) -> Weights:
         if not wmin < total <= wmax:
             return
         ks = sorted(tolerances(w))
+        # ties go to the smaller W, then the larger second-worst k
         key = (ks[0], -total, ks[1] if len(ks) > 1 else ks[0], [-x for x in w])
         if not best or key > best[0]:
             best[:] = [key, Weights(tuple(w), m, h)]
 
     def reach(s: int, left: int) -> int:
-        # Largest total reachable from running sum s with `left` capacitors still to place,
-        # since no capacitor may exceed the running sum (non-negative tolerance).
+        # no capacitor may exceed the running sum, or a wrong decision could not be recovered
         return s * 2 ** left
 
     def columns(w: list[int], m: int, h: int) -> None:
@@ -122,9 +96,9 @@ def search(n: int = 10, wmin: int = 512, wmax: int = 544) -> Weights:
         s = 1 + sum(w)
         if s > wmax or reach(s, n - len(w)) <= wmin:
             return
-        if len(w) >= 2 and n - len(w) >= 2:      # close the LSB group here: H = s
+        if len(w) >= 2 and n - len(w) >= 2:      # close the LSB group, H = s
             h, m = s, len(w)
-            for wm in range(w[-1], h + 1):       # lowest column MSB: at most H
+            for wm in range(w[-1], h + 1):       # lowest column MSB, at most H
                 columns(w + [wm], m, h)
         if len(w) < n - 2:                       # another even LSB, at most the running sum
             v = max(2, w[-1])
@@ -173,7 +147,7 @@ _PARAM = re.compile(r"\b(w\d+|wtotal|wrows|wlsb)\s*=\s*(\d+)\b")
 
 
 def read_spice_weights(path) -> Weights:
-    """Read the SPICE form of the weights file back; a missing or garbled file raises."""
+    """Reads the SPICE form of the weights file. A missing or garbled file raises WeightsError."""
     p = Path(path)
     if not p.is_file():
         raise WeightsError(f"{p}: no such weights file")

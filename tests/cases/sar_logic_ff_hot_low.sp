@@ -1,6 +1,4 @@
-sar_logic on the kit's transistor cells at ff, 85 C, vddd 1.62 V: fast and hot at low supply
-* Hand-written test case; the circuit and the checks are in sar_logic_tran.inc (read its header).
-* From the project's root, after `make logic`:  ngspice -b tests/cases/sar_logic_ff_hot_low.sp
+sar_logic_ff_hot_low
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 85
 .param vddd=1.62

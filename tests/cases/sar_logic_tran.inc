@@ -1,45 +1,26 @@
-* Body of the transistor-level run of the conversion logic (sar_logic as the kit's cells).
-* Included by one deck for each crossing of the specification's ranges (sar_logic_tt.sp,
-* sar_logic_ss.sp, sar_logic_ss_hot.sp, sar_logic_ff_cold.sp, sar_logic_ff_hot_low.sp), which set
-* the corner, the temperature and the parameter vddd. tests/test_logic_tran.py runs them all; one
-* can be run by hand from the project's root after `make logic`:
-*     ngspice -b tests/cases/sar_logic_tt.sp
-* A folder without a .spiceinit holding `set ngbehavior=hsa` and `set ng_nomodcheck` spends minutes
-* expanding the netlist before the run starts.
-* Fixture: vddd through 0.5 ohm; clk 26 MHz (T = 38.4615 ns) from a vddd-level source through
-* 100 ohm with 0.3 ns edges, rising edge n at n*T; rst_n low from power-up, released at 3.3 T, so
-* E0 (the first rising edge after it) is at 4 T, the hold ends and smp rises on E11 = 15 T, and the
-* conversion's cycle c starts at (15 + c) T. The comparator pattern below answers cycles 2 .. 12
-* 3 ns after their rising edges, through 100 ohm with 0.3 ns edges:
-*     k        1  2  3  4  5  6  7  8  9  10 11
-*     cmp_p    1  0  1  1  0  0  1  1  1  1  1
-*     cmp_n    0  1  0  0  0  1  0  1  0  0  0      (k = 5 undecided, k = 8 invalid: both read 0)
-*     d_k      1  0  1  1  0  0  1  0  1  1  1
-* so pairs 9 .. 0 move pl ph pl pl ph ph pl ph pl pl, and dout = 2 * (256 + 64 + 32 + 4 + 2 + 1) + 1
-* = 719 with the weights 1 2 3 4 8 16 32 64 128 256 (this run checks that code only for them).
-* Every output carries 5 fF. Times are checked against the clock's edges (mid-edge at n*T + 0.15 ns
-* and (n + 1/2)*T + 0.15 ns): smp rises within 2 ns of E11 and falls within 2 ns of the falling edge
-* of cycle 1; clkc's 1st and 11th pulses start within 1 ns of the rising edges of cycles 2 and 12,
-* and it stays low in the hold and after cycle 12; pair i moves to its side within 4 ns of the falling edge of cycle 11 - i, its
-* other side never passes 10 % of vddd (no glitch), and both are low by 5 ns into cycle 0; valid is
-* low before 28 T and high after; dout reads 719. Each measure is preset to a sentinel, so one that
-* fails counts as a failure; the run ends with 'sar_logic_tran: PASS' or 'FAIL N' and the figures:
-* power of vddd over the conversion and over the hold, power from the clock source, run times.
-
+* run from a folder whose .spiceinit sets ngbehavior=hsa and ng_nomodcheck, because ngspice
+* otherwise spends minutes expanding this netlist
 .include ../../build/logic/sar_logic.spice
 
 * settled transient
-* At the default trtol of 7 a flip-flop at ss, 85 C, 1.62 V took a D that rose 2.7 ns after its
-* clock edge. trtol=1 settles the run (half the step or a tenth of reltol moves no edge by 50 ps),
-* and KLU more than pays for its extra time points.
+* trtol=1, because at the default of 7 a flip-flop at ss, 85 C, 1.62 V took a D that rose 2.7 ns
+* after its clock edge, and KLU more than pays for the extra time points
 .option klu trtol=1
 
+* supply, clock and reset
+* reset is released at 3.3 T, so the hold ends and smp rises on the rising edge at 15 T
 vsup vddd_src 0 {vddd}
 rsup vddd_src vddd 0.5
 vclk clk_src 0 pulse(0 {vddd} 0 0.3n 0.3n 18.9308n 38.4615n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 126.923n 0 127.223n {vddd})
 rrst rst_src rst_n 100
+
+* comparator answers, 3 ns into cycles 2 to 12
+*   cmp_p  1 0 1 1 0 0 1 1 1 1 1
+*   cmp_n  0 1 0 0 0 1 0 1 0 0 0
+* the fifth answer is undecided and the eighth invalid, both reading 0, and with the weights
+* 1 2 3 4 8 16 32 64 128 256 the code is 719
 vcp cp_src 0 pwl(0 0 656.846n 0 657.146n {vddd} 695.308n {vddd} 695.608n 0 733.769n 0
 + 734.069n {vddd} 810.692n {vddd} 810.992n 0 887.615n 0 887.915n {vddd} 1079.923n {vddd} 1080.223n 0)
 rcp cp_src cmp_p 100
@@ -51,6 +32,7 @@ xdut clk rst_n cmp_p cmp_n smp clkc ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
 + dout1 dout0 valid vddd 0 sar_logic
 
+* output loads
 csmp smp 0 5f
 cclkc clkc 0 5f
 cph9 ph9 0 5f
@@ -100,7 +82,7 @@ let e = 0.15e-9
 let vdd = v(vddd_src)[0]
 let fails = 0
 
-* ---- smp: rises on E11 = 15 T, falls on the falling edge of cycle 1 (16.5 T) ----
+* smp edges at 15 T and 16.5 T
 let sn = v(smp) / vdd
 let t_smp_r = -100
 let t_smp_f = -100
@@ -117,7 +99,7 @@ if t_smp_f < -50 | smp_fall_ns < 0 | smp_fall_ns > 2
   let fails = fails + 1
 end
 
-* ---- clkc: low in the hold and cycles 0, 1; 11 pulses in cycles 2 .. 12; none after ----
+* clkc pulses in cycles 2 to 12
 let cn = v(clkc) / vdd
 let clkc_hold = -100
 let t_c1 = -100
@@ -138,7 +120,7 @@ if t_c1 < -50 | t_c11 < -50 | clkc_first_ns < 0 | clkc_first_ns > 1 | clkc_last_
   let fails = fails + 1
 end
 
-* ---- pairs: pair i moves on the falling edge of cycle 11 - i, at (26.5 - i) T, to its side ----
+* pair i moves at (26.5 - i) T
 let move_worst_ns = 0
 let move_best_ns = 100
 let wrong_worst = 0
@@ -186,7 +168,7 @@ if wrong_worst > 0.1 | back_worst > 0.1
   let fails = fails + 1
 end
 
-* ---- dout and valid, registered on the rising edge of cycle 0 (28 T) ----
+* dout and valid at 28 T
 let valid_before = -100
 let valid_after = -100
 meas tran valid_before max v(valid) from=0 to=1076n
@@ -213,7 +195,7 @@ if code <> 719
   let fails = fails + 1
 end
 
-* ---- power: vddd and the clock source, over the hold and over the conversion ----
+* power in hold and conversion
 let i_hold = -100
 let i_conv = -100
 let p_clk = -100

@@ -1,11 +1,3 @@
-// Codes of the conversion logic around an ideal Vcm-based capacitor array (bench only).
-// Each side's array holds the weights of the weights file plus R (weight 1) on vcm; the top plates
-// sample vin at the falling edge of smp. A pair with pl set moves the p side to vrefl and the n side
-// to vrefh, which lowers the differential top-plate voltage by 1.2 V * w / W; ph raises it as much.
-// The comparator answers each clkc pulse 2 ns after it rises (cmp_p = topp > topn) and holds.
-// Every code must lie within 1 of the ideal floor(vin * W / 1.2 V + W), clipped to 0 .. 2W-1; the
-// inputs cover both ends, the middle and a fixed pseudo-random set. A pair with ph and pl both set
-// fails the bench.
 `timescale 1ps/1ps
 module tb_codes;
 `include "weights.svh"
@@ -70,8 +62,8 @@ module tb_codes;
     rst_n = 1'b1;
   end
 
-  // ---- the array and the comparator ----
-  int nsamp = 0;     // samples taken: falling edges of smp from 1 to 0
+  // ideal array and comparator
+  int nsamp = 0;     // falling edges of smp so far
   real held = 0.0;   // differential input held on the top plates
   bit was_high = 0;
   always @(posedge smp) was_high = 1;
@@ -79,7 +71,8 @@ module tb_codes;
     held = (nsamp < NIN) ? vin[nsamp] : 0.0;
     nsamp++;
   end
-  function automatic real vtop();   // topp - topn
+  // pl lowers topp - topn by FS * w / W and ph raises it as much
+  function automatic real vtop();
     real v = held;
     for (int i = 0; i < 10; i++) begin
       if (pl[i] === 1'b1 && ph[i] === 1'b1) begin
@@ -98,7 +91,7 @@ module tb_codes;
     cmp_n = ~cmp_p;
   end
 
-  // ---- the codes: dout is registered as smp rises; it belongs to the sample before ----
+  // code of the previous sample, read as smp rises
   int ncode = 0;
   always @(posedge smp) begin
     #(1000);

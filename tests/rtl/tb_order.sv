@@ -1,14 +1,3 @@
-// Decision-to-pair order of the conversion logic against a scripted comparator.
-// The bench numbers every clock edge from the release of rst_n and predicts every output in every
-// half cycle from the architecture's timing table alone (section Timing): the first conversion's
-// cycle 0 starts on rising edge E11 (E0 is the first rising edge after rst_n rises), conversion m's
-// cycle c on E(11 + 13m + c). Each output is compared 3 ns after and 1 ns before each clock edge,
-// so a change on the wrong edge, a move of the wrong pair or in the wrong direction, a move on d11,
-// a late return to vcm or a wrong code all fail; and every change of every output bit is checked
-// when it happens: it must come within 3 ns after the one edge that the timing table gives it, so
-// a glitch at any other time fails too. The comparator answers each clkc pulse after a
-// scripted delay and holds its outputs (output latch); its scripts include undecided (0 0) and
-// invalid (1 1) answers, which must read as d = 0.
 `timescale 1ps/1ps
 module tb_order;
 `include "weights.svh"
@@ -29,7 +18,7 @@ module tb_order;
     weight = '{SAR_W0, SAR_W1, SAR_W2, SAR_W3, SAR_W4, SAR_W5, SAR_W6, SAR_W7, SAR_W8, SAR_W9};
   end
 
-  // Scripted answers: ans[m][k] for decision k = 1 .. 11 of conversion m, as {cmp_p, cmp_n}.
+  // scripted {cmp_p, cmp_n} for decision k of conversion m
   logic [1:0] ans [NCONV + 1][1:11];
   int delay_ps [NCONV + 1][1:11];
   int unsigned lcg = 32'd12345;
@@ -67,7 +56,7 @@ module tb_order;
     return s + dec(m, 11);
   endfunction
 
-  // ---- clock, reset and the comparator ----
+  // clock, reset and comparator
   int nrise = -1000;   // index of the last rising edge after rst_n rose (E0 = 0)
   bit released = 0;
   always #(HALF) clk = ~clk;
@@ -97,7 +86,8 @@ module tb_order;
     end
   end
 
-  // ---- the prediction ----
+  // predicted outputs
+  // cycle c of conversion m starts on rising edge 11 + 13m + c after the release of rst_n
   task automatic check(input int n, input bit high, input string at);
     int g, m, c, applied;
     logic e_smp, e_clkc, e_valid;
@@ -138,7 +128,7 @@ module tb_order;
   end
 
 
-  // ---- every change of an output, when it happens ----
+  // every output change, within 3 ns of its edge
   realtime t_rise = -1.0e9, t_fall = -1.0e9;
   always @(posedge clk) t_rise = $realtime;
   always @(negedge clk) t_fall = $realtime;
@@ -146,8 +136,8 @@ module tb_order;
   wire [33:0] outs = {smp, clkc, ph, pl, dout, valid};
   initial prev_out = 'x;
 
-  // may output bit b of outs (valid 0, dout 1 .. 11, pl 12 .. 21, ph 22 .. 31, clkc 32, smp 33)
-  // change to v now?
+  // whether bit b of outs (valid 0, dout 1 .. 11, pl 12 .. 21, ph 22 .. 31, clkc 32, smp 33)
+  // may change to v now
   function automatic bit change_ok(input int b, input logic v);
     int g, c, i;
     bit after_rise, after_fall;

@@ -1,12 +1,3 @@
-// Reset, power-up and the first conversion of the conversion logic.
-// Power-up: rst_n is unknown, then low, then rises between clock edges. Reset must force smp,
-// clkc, ph, pl, valid and dout low at once (checked 1 ns later, with no clock edge between); after rst_n rises, the hold
-// lasts 11 cycles counted from the first rising edge E0 after the release (smp and clkc low
-// throughout), smp rises on E11, and valid stays low through the hold and the first conversion and
-// rises on E24, as the second conversion starts. The comparator is unknown (X) until its first
-// clkc pulse and random after it. The same is run again after a reset asserted in the middle of a
-// conversion, while clkc is high and pairs have moved, and once more after a reset pulse that
-// lasts a quarter of a cycle. From the first reset on, no output may be X or Z at any time.
 `timescale 1ps/1ps
 module tb_reset;
   localparam int T = 38462;
@@ -27,14 +18,14 @@ module tb_reset;
 
   always #(HALF) clk = ~clk;
 
-  // comparator: unknown until clocked, then a random answer 3 ns after each clkc rise
+  // comparator, unknown until clocked
   always @(posedge clkc) begin
     #(3000);
     cmp_p = rnd() % 2;
     cmp_n = ~cmp_p;
   end
 
-  // no X or Z on any output, checked on every change and every 500 ps, from the first reset on
+  // no X or Z on any output
   bit armed = 0;
   wire [33:0] outs = {smp, clkc, ph, pl, dout, valid};
   always @(outs) if (armed && $isunknown(outs)) begin
@@ -57,8 +48,9 @@ module tb_reset;
     end
   endtask
 
-  // After a release: count rising edges; smp and clkc low through E0 .. E10, smp rising on E11;
-  // valid low until E24, high from E24.
+  // hold, then the first conversion
+  // E0 is the first rising edge after the release, and valid rises on E24 as the second
+  // conversion starts
   task automatic after_release(input string name);
     int n;
     n = -1;
@@ -97,7 +89,7 @@ module tb_reset;
   endtask
 
   initial begin
-    // power-up: rst_n unknown, then low
+    // power-up with rst_n unknown
     #(3 * T + 1234);
     rst_n = 1'b0;
     #(1000);            // no clock edge in this ns
