@@ -3,14 +3,14 @@ power
 
 .param vcm=0.9 tclk=38.4615n
 
-* supplies and ground through 0.5 ohm
+* supplies
 vsa sa 0 {vdd}
 ra sa vdda 0.5
 vsd sd 0 {vddd}
 rd sd vddd 0.5
 rg vss 0 0.5
 
-* references and vcm through 20 ohm
+* references and vcm
 vrh srh 0 1.5
 rrh srh vrefh 20
 vrl srl 0 0.3
@@ -18,13 +18,13 @@ rrl srl vrefl 20
 vcmsrc scm 0 {vcm}
 rcm scm vcm 20
 
-* clock and reset through 100 ohm, 0.3 ns edges
+* clock and reset
 vclk sck 0 pulse(0 {vddd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk sck clk 100
 vrst srst 0 pwl(0 0 {1.3*tclk} 0 {1.3*tclk+0.3n} {vddd})
 rrst srst rst_n 100
 
-* a -1 dBFS sine near the band's edge, so that the code moves on every conversion
+* -1 dBFS sine near the band edge
 vip sip 0 sin({vcm} 0.535 0.98meg)
 vin sin 0 sin({vcm} -0.535 0.98meg)
 rip sip vinp 50
@@ -47,7 +47,7 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* power-up: plates and boot capacitors empty, comparator latch defined
+* power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
@@ -58,7 +58,7 @@ set num_threads=1
 save v(vdda) v(vddd) v(vrefh) v(vrefl) v(vcm) i(vsa) i(vsd) i(vrh) i(vrl) i(vcmsrc) v(xadc.smp)
 tran 0.5n 3040n
 
-* four conversions after the first, from its end to the fifth's
+* four conversions after the first
 let tstart = 26*38.4615e-9
 let tstop = 78*38.4615e-9
 let pin_vdda = -v(vdda)*i(vsa)

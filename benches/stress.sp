@@ -3,14 +3,15 @@ stress
 
 .param vcm=0.9 tclk=38.4615n
 
-* supplies through 0.5 ohm, vddd 50 mV low with the 100 mV pp bounce, high while clk is high
+* supplies
+* vddd sits 50 mV low, so that its bounce peaks at the highest rail
 vsa sa 0 {vdd}
 ra sa vdda 0.5
 vsd sd 0 pulse({vddd-0.1} {vddd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rd sd vddd 0.5
 rg vss 0 0.5
 
-* references and vcm through 20 ohm
+* references and vcm
 vrh srh 0 1.5
 rrh srh vrefh 20
 vrl srl 0 0.3
@@ -18,13 +19,13 @@ rrl srl vrefl 20
 vcmsrc scm 0 {vcm}
 rcm scm vcm 20
 
-* clock and reset through 100 ohm, 0.3 ns edges
+* clock and reset
 vclk sck 0 pulse(0 {vddd-0.05} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk sck clk 100
 vrst srst 0 pwl(0 0 {1.3*tclk} 0 {1.3*tclk+0.3n} {vddd-0.05})
 rrst srst rst_n 100
 
-* first sample at the top of the range, then each side between the extremes
+* inputs between the extremes
 vip sip 0 pwl(0 1.5 {16*tclk} 1.5 {16*tclk+2n} 0.3 {29*tclk} 0.3 {29*tclk+2n} 1.5
 + {42*tclk} 1.5 {42*tclk+2n} 0.3 {55*tclk} 0.3 {55*tclk+2n} 1.5)
 vin sin 0 pwl(0 0.3 {16*tclk} 0.3 {16*tclk+2n} 1.5 {29*tclk} 1.5 {29*tclk+2n} 0.3
@@ -49,13 +50,13 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* reference inverters of the kit's cells, one on each rail, on the clock's edges
+* reference inverters
 xrefa clk vss vss vdda vdda refa sky130_fd_sc_hd__clkinv_1
 xrefd clk vss vss vddd vddd refd sky130_fd_sc_hd__clkinv_1
 crefa refa 0 5f
 crefd refd 0 5f
 
-* power-up: plates and boot capacitors empty, comparator latch defined
+* power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
@@ -90,6 +91,6 @@ echo "ref refd ds_n $&fixture11" >> stress.dev
 rusage everything
 .endc
 
-* the peaks of every transistor of the bootstrap, dac_sw and comparator cells
+* transistor checks
 .include $ROOT/build/stress/checks.inc
 .end

@@ -6,19 +6,19 @@ supply_bounce
 .param bounce=0.1
 .param x=0.85 lsb={1.2/wtotal}
 
-* conversion k at x of full scale plus (k + 1/2)/8 LSB
+* dithered inputs
 .param step={lsb/8} first={1.2*x+step/2}
 .param vd0={first} vd1={first+step} vd2={first+2*step} vd3={first+3*step}
 .param vd4={first+4*step} vd5={first+5*step} vd6={first+6*step} vd7={first+7*step}
 
-* supplies and ground through 0.5 ohm, vddd bouncing with the clock
+* supplies, vddd bouncing with clk
 vsa sa 0 {vdd}
 ra sa vdda 0.5
 vsd sd 0 pulse({vddd-bounce/2} {vddd+bounce/2} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rd sd vddd 0.5
 rg vss 0 0.5
 
-* references and vcm through 20 ohm
+* references and vcm
 vrh srh 0 1.5
 rrh srh vrefh 20
 vrl srl 0 0.3
@@ -26,13 +26,13 @@ rrl srl vrefl 20
 vcmsrc scm 0 {vcm}
 rcm scm vcm 20
 
-* clock and reset through 100 ohm, 0.3 ns edges
+* clock and reset
 vclk sck 0 pulse(0 {vddd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk sck clk 100
 vrst srst 0 pwl(0 0 {1.3*tclk} 0 {1.3*tclk+0.3n} {vddd})
 rrst srst rst_n 100
 
-* each input changed 1.5 T after the previous sampling instant
+* inputs
 vip sip 0 pwl(0 {vcm+vd0/2} {16*tclk} {vcm+vd0/2} {16*tclk+2n} {vcm+vd1/2}
 + {29*tclk} {vcm+vd1/2} {29*tclk+2n} {vcm+vd2/2} {42*tclk} {vcm+vd2/2} {42*tclk+2n} {vcm+vd3/2}
 + {55*tclk} {vcm+vd3/2} {55*tclk+2n} {vcm+vd4/2} {68*tclk} {vcm+vd4/2} {68*tclk+2n} {vcm+vd5/2}
@@ -61,7 +61,7 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* power-up: plates and boot capacitors empty, comparator latch defined
+* power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
