@@ -50,18 +50,20 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* reference inverters
+* reference inverters on the clock's edges and on a pair line's
 xrefa clk vss vss vdda vdda refa sky130_fd_sc_hd__clkinv_1
 xrefd clk vss vss vddd vddd refd sky130_fd_sc_hd__clkinv_1
+xrefp xadc.ph0 vss vss vddd vddd refp sky130_fd_sc_hd__clkinv_1
 crefa refa 0 5f
 crefd refd 0 5f
+crefp refp 0 5f
 
 * power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
 
-.save v(clk) v(vdda) v(vddd) v(vss) v(refa) v(refd)
+.save v(clk) v(vdda) v(vddd) v(vss) v(refa) v(refd) v(xadc.ph0) v(refp)
 .option klu trtol=1
 .control
 set num_threads=1
@@ -88,6 +90,16 @@ let fixture10 = vecmax(abs(v(refd) - v(vddd)))
 echo "ref refd ds_p $&fixture10" >> stress.dev
 let fixture11 = vecmax(abs(v(refd) - v(vss)))
 echo "ref refd ds_n $&fixture11" >> stress.dev
+let fixture12 = vecmax(abs(v(xadc.ph0) - v(vss)))
+echo "ref refp gs_n $&fixture12" >> stress.dev
+let fixture13 = vecmax(abs(v(xadc.ph0) - v(vddd)))
+echo "ref refp gs_p $&fixture13" >> stress.dev
+let fixture14 = vecmax(abs(v(xadc.ph0) - v(refp)))
+echo "ref refp gd $&fixture14" >> stress.dev
+let fixture15 = vecmax(abs(v(refp) - v(vss)))
+echo "ref refp ds_n $&fixture15" >> stress.dev
+let fixture16 = vecmax(abs(v(refp) - v(vddd)))
+echo "ref refp ds_p $&fixture16" >> stress.dev
 rusage everything
 .endc
 

@@ -36,19 +36,22 @@ C {devices/lab_pin.sym} 820 230 0 1 {name=l11 sig_type=std_logic lab=vrefl}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Ml: vrefl switch 0.12/0.15 a unit of scale,
 3.84 um on b9: about 315 ohm at ss_cold} 860 160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Myp1 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Myp1 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l13 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l14 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l15 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l16 sig_type=std_logic lab=vddd}
-T {y = nor(hi, lo, gl): vcm wanted and the
-vrefl switch already off; minimum sizes} 60 -340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Myp2 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {y = nor(hi, lo, gl): vcm wanted and the vrefl switch
+already off. Pull-up 1.5 a device, 0.1 a unit of scale
+on b8 and b9, so that Mc turns on soon after Ml turns
+off. The plate floats in between while the top plate
+moves, and a slower y let b9 fall to -0.12 v.} 60 -340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Myp2 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l17 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l18 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l20 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Myp3 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Myp3 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l21 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l22 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l23 sig_type=std_logic lab=y}
@@ -68,88 +71,118 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l33 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l34 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Mgp1 L=0.15 W="'max(0.42, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Mgp1 L=0.15 W="'max(1.0, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l37 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l38 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l39 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l40 sig_type=std_logic lab=vddd}
 T {gcb = nand(y, gh): the vcm switch turns on only
 once gh is high. 0.15 a unit of scale drives
-the Mc gate (about 100 fF on b9)} 460 -340 0 0 0.18 0.18 {}
+the Mc gate (about 100 fF on b9), at least 1 um
+to hold gcb at vddd while gl and gh switch.} 460 -340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=Mgp2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l41 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l42 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l43 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l44 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=Mgn1 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=Mgn1 L=0.15 W="'max(0.42, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l45 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l46 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l47 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {y sits at the bottom of the stack because it falls
 first. With gh there, g1 was left floating and
-kicked below vss (2.19 v across Mgn1 at ff_hot).} 460 -140 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mgn2 L=0.15 W="'max(0.42, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+kicked below vss (2.19 v across Mgn1 at ff_hot).
+Mgn1 0.1 and Mgn2 0.15 a unit of scale pull gcb
+down within the return's gap from b7 up.} 460 -140 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mgn2 L=0.15 W="'max(1.5, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l49 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l50 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=Mhp1 L=0.15 W="'max(0.42, 0.2*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=Mhp1 L=0.15 W="'max(0.42, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l53 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l54 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l55 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l56 sig_type=std_logic lab=vddd}
-T {gh = nand(hi, gcb). Mhp1 0.2 a unit of scale
-holds gh at vddd against the gcb edge} 460 160 0 0 0.18 0.18 {}
+T {gh = nand(hi, gcb). Mhp1 0.1 a unit of scale
+and ch hold gh at vddd against the gcb edge. At
+0.2, gh rose fast enough at the return to kick
+gcb past vddd (2.012 v across Mgp1 on b7).} 460 160 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=Mhp2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l57 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l58 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l59 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l60 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mhn1 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mhn1 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l61 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l62 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l63 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Mhn1, Mhp2, Mgn1, Mgp2 couple gcb and gh into each
-other, so they stay at minimum width: wider ones
-kicked gh to 2.17 v at ff_hot} 460 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=Mhn2 L=0.15 W="'max(0.42, 0.08*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mhp2 and Mgp2 couple gcb and gh into each other
+and stay at minimum width, as wider ones kicked gh
+to 2.17 v at ff_hot. With ch and cg holding both
+nodes, Mhn1 and Mhn2 are 0.84 for a faster gh fall.} 460 260 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=Mhn2 L=0.15 W="'max(0.84, 0.08*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l65 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l66 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mlp1 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mlp1 L=0.15 W="'max(0.42, 0.025*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l69 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l70 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l71 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l72 sig_type=std_logic lab=vddd}
-T {gl = and(lo, gcb): the vrefl switch
-turns on only once gcb is high} 60 460 0 0 0.18 0.18 {}
+T {gl = and(lo, gcb): the vrefl switch turns on only
+once gcb is high. Mlp1 stays at minimum width up to b8,
+so glb rises slowly at the return. A fast glb kicked gl
+past vddd, and gcb too through Mln1. Mln1 and Mln2 0.84
+pull glb and cb down at the move.} 60 460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=Mlp2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 500 0 0 {name=l73 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 120 470 0 1 {name=l74 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 120 530 0 1 {name=l75 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 120 500 0 1 {name=l76 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mln1 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mln1 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l77 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l78 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l79 sig_type=std_logic lab=l1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=Mln2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=Mln2 L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l81 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l82 sig_type=std_logic lab=l1}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mip L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mip L=0.15 W="2" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l85 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l86 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l87 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l88 sig_type=std_logic lab=vddd}
-T {inverter 0.84/0.42 drives the
-Ml gate (about 6 fF on b9)} 460 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Min L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter 2/2 drives cl and the Ml gate (about
+6 fF on b9). Min 0.1 a unit of scale on b9 so
+that gl falls within the return's gap.} 460 560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Min L=0.15 W="'max(2, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l89 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l90 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=Cy model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l93 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1200 -170 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=Cg model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -80 0 0 {name=l95 sig_type=std_logic lab=gcb}
+C {devices/lab_pin.sym} 1200 -20 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=Ch model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l97 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=Cl model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 220 0 0 {name=l99 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1200 280 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=Cb model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l101 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {cy, cg, ch, cl and cb, mim of 9 to 20 fF, hold the
+driver nodes at their rails while the next gate's edge
+couples in through its gate-drain overlap. Without them
+y fell 55 mV below vss as gcb rose 90 mV above vddd at
+the return (2.10 v across Mgp1 at ff_hot).} 1260 -260 0 0 0.18 0.18 {}
