@@ -108,10 +108,28 @@ Fix: the input that falls first (y, hi, lo) is placed at the bottom of each stac
 ## dac_sw: driver node kicked above vddd
 Seen: gh reached 2.17 V at ff_hot from the gcb edge.
 Cause: coupling through the wide devices between the two nodes.
-Fix: a stronger holder on gh (0.2 um a unit of scale) and minimum-width coupling devices, which
-brought b9 to 2.062 V. The minimum-size b1 cell still reads 2.100 V (Vgd of Mgp1 at the return
-from vrefl) against 2.007 to 2.013 V at the kit's buf_2 outputs in the same scratch run, so it
-stands open under the stress row.
+Fix: a stronger holder on gh and minimum-width coupling devices, which brought b9 to 2.062 V
+(the next entry takes it further).
+
+## dac_sw: driver nodes kicked past the rails at the return to vcm
+Seen: in the first whole-converter stress run at ff_hot, 2.096 V across Mgp1 (Vgd) in every b0 to
+b5 cell, and 2.03 V on Myp3, Myn3 and Min.
+Cause: the small cells' driver nodes carry 2 to 6 fF. At the return from vrefl, glb rose in about
+50 ps, lifted l1 through Mln1 and pushed gcb 90 mV over vddd, and the falling gl pushed the unheld
+y 40 to 55 mV below vss. At the return from vrefh, gcb floated while both pfets turned off and
+rose 165 mV over vddd.
+Fix: MIM capacitors of 9 to 20 fF on y, gcb, gh, gl and glb; Mlp1 at minimum width up to b8 and
+Mhp1 halved, so glb and gh rise more slowly; wider return drivers. The whole-converter stress run
+with this cell read 2.008 V at Mgp1 of the small cells, but 2.034 V at b9, where gcb is kicked
+about 50 mV below vss (it read 2.016 V before). It stands open under the stress row.
+
+## dac_sw: a slower return lets a large plate follow the top plate below vss
+Seen: slower return edges (long pull-ups, a starved glb, bigger capacitors) raised Mh's Vgd on b9
+from 2.05 to 2.10 and then 2.22 V in a cell-level scratch bench.
+Cause: the plate floats between Ml turning off and Mc turning on while the sampling switch drives
+the top plate, and a 2.4 pF plate follows it almost volt for volt, down to -0.12 V.
+Fix: the return path grows with scale on the large cells (Myp, Mgn1 and Min at 0.1 a unit of
+scale), which gave 1.87 V on b9 in the scratch bench.
 
 ## A MIM capacitor with MF above 1 simulated as one unit
 Seen: a scratch deck with `MF=256` on cap_mim_m3_1 settled perfectly.
@@ -151,17 +169,47 @@ Cause: that array's sink and turn-off kicked the pair's vcm at their sampling in
 Fix: the on-resistance switch has its own vcm source, and the dummy was retuned from 2/8 to 1.2/8.
 
 ## Bootstrap: devices past the stress limit at ff_hot
-Seen: a scratch run at ff_hot (vdda 1.98 V, vddd 1.93 V with 100 mV pp bounce, steps 0 to 1.5,
-1.5 to 0.3 and 0.3 to 1.5 V on the plate) read 2.578 V on the release inverter Mr1 and 2.466 V on
-Mdis, Min and Mgpf, against 1.996 V (1.98 V plus the 15.5 mV overshoot of a kit inv_1 on the same
-rails). The switch and its dummy read 1.90 V, so the boost itself stays behind the plate.
-Cause: at turn-on the boot capacitor's bottom node is kicked to about -0.38 V while the gate draws
-its charge, and at turn-off it falls faster than the gate, so gate less bottom node reaches about
-2.5 V.
-Fix: none yet. Starved buffers, a weaker top switch and a stronger discharge device each either
-left it or raised the sampled error to 2 LSB. Driving the bottom-node and gate pull-downs in step
-through one device, or cascoding Min, Mgpf and Mtop, are the next attempts; the stress row stands
+Seen: the whole-converter stress bench at ff_hot read 2.426 V on Min and Mgpf (Vgs), 2.380 V on
+the release inverter Mr1p and 2.329 V on the cascode Mgc, against 1.98 V plus a kit inverter's
+21.6 mV overshoot. The switch itself read 1.87 V: the boost stays behind the plate.
+Cause: at turn-off the discharge device dropped the capacitor's bottom node bb fast while the top
+switch lost its drive and the gate pull-down acted at once, so the gate was left boosted above a
+falling bb. At turn-on bb was pulled below vss while the gate drew its charge through a discharge
+device already letting go, and the long release inverter's gate coupled smp's edges into its
+weakly held node.
+Attempts: starved buffers, a weaker top switch and a stronger discharge device (earlier scratch
+runs) each left the excess or raised the sampled error to 2 LSB. A reworked cell (two-phase
+turn-off through a weak discharge device with the gate pull-down delayed about 5 ns by a poly
+resistor and a MIM capacitor, a hold device on bb at turn-on, a slower recharge device and a
+30 x 30 um boot capacitor) read 1.990 V worst in the whole converter and met its own rows, but
+its switch turned off 2.9 ns after smp at 1.44 V and 5.6 ns after it below 1.2 V, where the cell
+in the design turns off within 30 ps of the same instant at every input. An input-dependent
+sampling instant costs several mV at 0.98 MHz, so that cell was not taken. The stress row stands
 open in signoff/pending.
+
+## Comparator: output inverters kicked above vdda in the converter
+Seen: the whole-converter stress bench at ff_hot read 2.060 V (Vgs of Mi1n and Mi2n, Vgd of Mi1p
+and Mi2p), against 1.98 V plus the reference's 25.6 mV.
+Cause: the latch nodes ln and lp, precharged to vdda, are kicked about 80 mV above it through the
+reset devices' gate-drain capacitance when clkc rises, for about 180 ps (the decision bench's
+node_peak_v saw the same); the output inverters' gates sit on those nodes.
+Fix: none yet. Capacitance on ln and lp would take the kick down at the cost of decision time, of
+which there is a factor of five to spare at ss_cold. It stands open under the stress row.
+
+## Stress bench: the reference inverter missed the edges the cells see
+Seen: the first stress run read 2.017 V at the dac_sw input devices whose gates are the pair
+lines, against a reference inverter on vddd that never exceeded its rail.
+Cause: vddd bounces high while clk is high, so an inverter driven by clk has its output high only
+while vddd is low; the pair lines from the logic's cells rise while vddd is at its peak.
+Fix: a third reference inverter, driven by a pair line, so that the allowance is that of a kit
+gate on the edges the switches see. It read 2.006 V against 2.002 V for the clock's.
+
+## supply_bounce: the vcm switches at half width move the mean no more than the design
+Seen: supply_bounce at ss_cold read a shift of 0.125 LSB with the vcm switches at half width and
+0.125 LSB with the design's (doc/runs.md), where the recorded run was to show a larger shift.
+Cause: the vcm switch's gate goes to vss, so vddd's bounce does not change its |Vgs|, and at half
+width its R·C of about 4.8 ns still settles each plate long before the sampling instant.
+Fix: none in the circuit, which is the cause of the blindness. The recorded run stands as a miss.
 
 ## Sign-off: the function row found no schematic of the logic
 Seen: in the first whole `signoff run`, function_tt passed while the row function (every corner)
