@@ -178,13 +178,23 @@ falling bb. At turn-on bb was pulled below vss while the gate drew its charge th
 device already letting go, and the long release inverter's gate coupled smp's edges into its
 weakly held node.
 Attempts: starved buffers, a weaker top switch and a stronger discharge device (earlier scratch
-runs) each left the excess or raised the sampled error to 2 LSB. A reworked cell (two-phase
-turn-off through a weak discharge device with the gate pull-down delayed about 5 ns by a poly
-resistor and a MIM capacitor, a hold device on bb at turn-on, a slower recharge device and a
-30 x 30 um boot capacitor) read 1.990 V worst in the whole converter and met its own rows, but
-its switch turned off 2.9 ns after smp at 1.44 V and 5.6 ns after it below 1.2 V, where the cell
-in the design turns off within 30 ps of the same instant at every input. An input-dependent
-sampling instant costs several mV at 0.98 MHz, so that cell was not taken. The stress row stands
+runs) each left the excess or raised the sampled error to 2 LSB. A two-phase turn-off (a weak
+discharge device, the gate pull-down delayed about 5 ns by a poly resistor and a MIM capacitor,
+a hold device on bb at turn-on, a slower recharge device, a 30 x 30 um boot capacitor) read
+1.990 V worst in the whole converter and met its own rows, but its switch turned off 2.9 ns after
+smp at 1.44 V and 5.6 ns after it below 1.2 V (30 ps apart at every input before), several mV at
+0.98 MHz.
+Fix: the turn-off is referred to bb. Mtop and a new nfet Mgb form an inverter powered by the boot
+capacitor, and Mgpt with Mgpf a second one back to gp, so the pair is a latch. At turn-off a
+driver kicks gp about 1 V above bb through a poly resistor and a MIM capacitor, the latch flips,
+Mtop turns off and Mgb pulls the gate onto bb while Mdis takes bb down on the same edge; the slow,
+stress-sparing phase of the delayed pull-down now comes after the switch is off. The switch turns
+off 40 to 47 ps apart over 0.3 to 1.5 V at every corner, and every device of the cell stays
+within the limit in a cell-level scratch bench at ff_hot (1.979 V). It costs the settled-error
+row: 0.334, 0.455 and 0.648 LSB at ss_cold, tt and ff_hot against 0.25, a linear gain error of
+about 0.1 % (the held difference about 1 mV short at full scale, 0.002 LSB at 0 V), with the
+pedestal at ff_hot moving from -5.74 mV at 0.36 V to -7.24 mV at 1.44 V. Its cause is not found;
+a wider or narrower Mgb and a weaker Mdis each left it above 0.58 LSB at ff_hot. The row stands
 open in signoff/pending.
 
 ## Comparator: output inverters kicked above vdda in the converter
