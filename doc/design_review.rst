@@ -33,7 +33,10 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - dout is the whole sum of the weights, 0 .. 2W − 1 (11 bits), spanning ±1.2 V.
      - The logic's code test (tests/test_logic_rtl.py, both ends of the range); dc_linearity at
        every corner and a forced-offset run at the slow/low-MIM crossing.
-     - Logic in place; dc_linearity and the crossing run pending.
+     - dc_linearity met on the schematic at every corner (0.429, 0.371 and 0.314 LSB at tt,
+       ss_cold and ff_hot, before the bootstrap and dac_sw rework). The recorded run at ss, -40 C,
+       1.62 V with low resistors and MIM and +15.8 mV of offset converts the ±90 % inputs to
+       codes 48 and 995 of 0 to 1029, 0.314 LSB (doc/runs.md).
    * - R3
      - The vcm bottom-plate switch does not conduct at ss_cold with vddd 50 mV low; plates stall
        short of vcm, a gain error that moves with vddd.
@@ -43,7 +46,8 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - Row dac_vcm of the project's configuration (benches/dac_settle.sp, ss_cold, vddd
        1.57 V); supply_bounce at ss_cold.
      - The vcm switch is an lvt pfet with its gate driven to vss. dac_vcm reads 7.3e-6 mV
-       (limit 0.5) at ss_cold on the schematic. supply_bounce is pending.
+       (limit 0.5) at ss_cold on the schematic; supply_bounce reads 0.125 LSB at ss_cold
+       (doc/runs.md, the full-width run).
    * - R4
      - The first conversion after power-up or reset starts with the boot capacitors empty and
        gives an end-of-scale code.
@@ -62,18 +66,21 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - |Vgs|, |Vgd|, |Vds| ≤ 1.98 V for every device through the transient; the boost must not
        outrun the top plate.
      - The stress row of the project's configuration.
-     - Pending: the stress bench is not built. The boost ramps behind the plate (the switch and
-       its dummy read at most 1.90 V in a scratch run at ff_hot), but the cell's pull-down and
-       buffer devices read up to 2.58 V there (doc/failures.md).
+     - The stress bench (benches/stress.sp) read 2.426 V at the first bootstrap, its pull-down
+       devices left boosted over a falling bottom node. The reworked cell reads 2.002 V
+       worst in the converter (`signoff sim signoff/sar.toml stress --corner ff_hot` on the sources of 15832e2), within the limit; the row as a whole is missed on the
+       comparator and the largest dac_sw (R17) and stands in ``signoff/pending``.
    * - R6
      - The bootstrap's budget lines could not be met and did not guard SNDR.
      - serious
      - C_u = 2 × 2 µm; Ron ≤ 100 Ω at ss_cold; distortion ≤ −70 dBc at 0.98 MHz; settled DC
        error after 1.5 T ≤ 0.25 LSB.
      - A bootstrap distortion bench at ss_cold and ff_hot (recorded); dc_linearity.
-     - C_u = 2 × 2 µm in the array (tests/test_cdac.py). Rows bootstrap_ron (54.4 Ω at
-       ss_cold) and bootstrap_settle (0.121 LSB worst, at ss_cold) are met on the schematic.
-       The distortion run and dc_linearity are pending.
+     - C_u = 2 × 2 µm in the array (tests/test_cdac.py). bootstrap_ron reads 57.6 Ω at ss_cold.
+       bootstrap_settle is missed since the stress rework (0.334, 0.455 and 0.648 LSB at ss_cold,
+       tt and ff_hot, a 0.1 % gain in the held sample) and stands in ``signoff/pending``; the
+       turn-off holds within 47 ps over the input range. dc_linearity is met at every corner;
+       the distortion run is not made yet.
    * - R7
      - supply_bounce read whole codes of a noiseless transient, so the mean shift could only
        read 0, 1 or 2 LSB.
@@ -81,7 +88,10 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - Dither the input by (k + ½)/8 LSB on conversion k, quiet and bouncing; print the absolute
        shift of the mean.
      - supply_bounce, and a test of its measurement with a known shift.
-     - Pending: the bench lands with the converter.
+     - supply_bounce (benches/supply_bounce.sp, benches/supply_bounce.py) dithers as the fix
+       says and prints the absolute shift; tests/test_codes.py and tests/test_split_benches.py
+       check the shift of a known set of codes in both directions. It reads 0 LSB at tt and
+       0.125 LSB at ss_cold on the schematic.
    * - R8
      - model_match compared a noisy, offset model with noiseless transistors.
      - medium
@@ -107,35 +117,40 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - The plate is taken to start from the previous sample; a stress bench at ff_hot alternates
        the input between both extremes.
      - The stress row.
-     - Pending: the stress bench is not built (see R5).
+     - benches/stress.sp alternates the inputs between 0.3 and 1.5 V from a first sample at
+       1.5 V and judges every transistor of the three cells. Its first run read 2.426 V at the
+       bootstrap; the reworked cell reads at most 1.99 V in the converter. The row is missed
+       (see R17) and stands in ``signoff/pending``.
    * - R11
      - The stress limit could not be met with vddd 50 mV above 1.98 V.
      - serious
      - No rail above 1.98 V at its peak in the stress bench (vdda 1.98 V, vddd 1.93 V ± 50 mV).
      - The stress row.
-     - Pending.
+     - The bench's rails peak at 1.9805 V, printed as rail_peak_v.
    * - R12
      - The stress bench left out the return of the pairs to vcm at cycle 0.
      - serious
      - The stress bench is the whole converter with the logic driving smp and the pairs.
      - The stress row.
-     - Pending.
+     - In place. The return to vcm kicked the dac_sw drivers' nodes up to 2.096 V; the reworked
+       driver holds them within 2.034 V, still above the limit at b9.
    * - R13
      - The first sample after power-up starts from 0 V, a 1.5 V step.
      - serious
      - The stress bench starts at power-up with top plates and boot capacitors at 0 V, first
        sample at 1.5 V.
      - The stress row.
-     - Pending.
+     - In place (.ic on the plates and boot capacitors, first sample at 1.5 V).
    * - R14
      - supply_bounce can run past the sign-off's 30-minute limit for one run.
      - medium
      - A bench whose cycles at the measured ss_cold rate exceed 20 minutes gets ``minutes`` of
        twice that.
      - The CI log of the landing with every bench in it.
-     - Pending: at the measured 16.9 s a cycle at ss_cold, supply_bounce (about 221 cycles)
-       would take about 62 minutes, so it must be split into parallel runs first (R19) and then
-       get its ``minutes``. The bench is not built yet.
+     - supply_bounce runs its quiet and bouncing halves side by side (118 cycles each, 21.4 s a
+       cycle at ss_cold on the loaded machine, 38 to 42 minutes) and gets ``minutes = 84``;
+       dc_linearity runs two simulations of three inputs side by side (52 cycles each, about 19
+       minutes) and needs none.
    * - R15
      - The first landing carried none of the technique that sets the design apart.
      - medium
@@ -151,8 +166,9 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        ``scale``, its gate driven to vss, R·C about 2.4 ns.
      - Row dac_settle of the project's configuration (both arrays, floating top plates, ss_cold,
        vddd 1.57 V); the recorded run of inputs stepped from 0.600 to 0.610 V under the bounce.
-     - dac_settle reads 0.0124 LSB (limit 0.5) on the schematic; the stepped-input run is
-       pending.
+     - dac_settle reads 0.0180 LSB (limit 0.5) on the schematic with the reworked driver. The
+       stepped-input run converts eight inputs from 0.600 to 0.610 V under the bounce at ss_cold
+       within 0.591 LSB of the six-input line, quantisation included (doc/runs.md).
    * - R17
      - The stress row failed on parts that hold no boosted node: the NOR output latch held a
        node up to 2.11 V at ff_hot, and plain gates kick past their rail.
@@ -161,13 +177,19 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        stress row judges devices against 1.98 V plus a reference inverter's printed overshoot.
      - Row comp_held_node (benches/comp_decision.sp, every corner); the stress row.
      - comp_held_node reads 10 mV (no node held above vdda) at every corner on the schematic;
-       node_peak_v is 2.095 V at ff_hot, a 53 ps kick. The stress row is pending.
+       node_peak_v is 2.095 V at ff_hot, a 53 ps kick. The stress bench carries three reference
+       inverters (on the clock's edges on each rail, and on a pair line), the highest reading
+       2.006 V. The row is missed: the comparator's output inverters read 2.060 V, their gates on
+       latch nodes kicked about 80 mV above vdda as clkc rises, and the largest dac_sw 2.034 V
+       (doc/failures.md); it stands in ``signoff/pending``.
    * - R18
      - supply_bounce is blind at mid-scale, where the vcm-return error does not show.
      - medium
      - supply_bounce converts a fixed input at +0.85 of full scale.
      - supply_bounce at every corner, and a recorded run with the vcm switches at half width.
-     - Pending: the bench is not built.
+     - supply_bounce converts +0.85 of full scale. The recorded half-width run is a miss: it
+       reads the same 0.125 LSB as the design at ss_cold, because the vcm switch's gate goes to
+       vss and vddd's bounce never reaches its |Vgs| (doc/runs.md, doc/failures.md).
    * - R19
      - The logic's transistor run depended on the time step: at ss, 85 C, 1.62 V a flip-flop
        took a late D and the first conversion was flagged valid.
@@ -177,5 +199,5 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - tests/test_logic_tran.py at five crossings, ss 85 C 1.62 V among them; the half-step
        and tenth-reltol records.
      - The logic's test passes at the five crossings. Half the step or a tenth of reltol moves
-       no edge by more than 25 ps and changes no code (logic alone, tt and ss 85 C). The
-       whole-converter records are pending.
+       no edge by more than 25 ps and changes no code (logic alone, tt and ss 85 C). Each
+       whole-converter bench at half its step is recorded in doc/runs.md.

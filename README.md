@@ -6,11 +6,11 @@ logic), product IP for the analog subsystem of a microcontroller platform. It is
 non-binary weights chosen by a search that maximises the worst-bit error tolerance under the
 array's layout rules; the logic forms the output code as the sum of the weights.
 
-Status: the whole converter converts on transistors at every corner. Every block is a first-cut
-schematic, the logic runs as the kit's transistor cells, and the conversion bench meets function_tt
-and function. The other whole-converter benches (dc_linearity, supply_bounce, power, stress), the
-drawn array, the model and the flow come next. Every row that they show stands in
-`signoff/pending`.
+Status: every transistor row of the whole converter has its bench. Every block is a first-cut
+schematic, the logic runs as the kit's transistor cells, and the converter meets function,
+dc_linearity, supply_bounce and power on the schematic. The stress row and the bootstrap's settled
+error are missed, the drawn array, the model and the flow come next, and every row that they show
+stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -34,8 +34,8 @@ clocks of 26 MHz: two sampling, eleven decisions.
 | cdac (one side) | xschem/cdac.sch, typed out by tools/cdac_netlist.py | built (schematic) |
 | comparator | xschem/comparator.sch: StrongARM latch, set-reset keeper latch | built (schematic) |
 | sar_logic | rtl/sar_logic.sv, synthesised to sky130_fd_sc_hd transistor cells | built |
-| bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, clock buffers on vddd | built (schematic) |
-| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver, lvt pfet vcm switch | built (schematic) |
+| bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, turn-off referred to the boot capacitor's bottom node, clock buffers on vddd | built (schematic) |
+| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver with held nodes, lvt pfet vcm switch | built (schematic) |
 | sar_adc (top) | spice/sar_adc.spice, hand-written, with estimated wire loads | built |
 
 The bottom-plate switches take a width parameter `scale`: 1 for b0 to b4, then 2, 4, 8, 16 and 32
@@ -65,15 +65,23 @@ specification's 2.344 mV.
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. No figure here comes from an extracted layout or from the model yet. Commands
-run from the repository's root after `make`.
+run from the repository's root after `make`; `signoff sim` runs are named by the commit whose
+sources they simulated. The bootstrap and the dac_sw driver were reworked for device stress in
+b6def6b and 15832e2, and the whole-converter rows marked "before the rework" have not been rerun
+on them here (CI reruns every row).
 
 | row | limit (design) | figure | corner | source and run |
 |---|---|---|---|---|
-| function_tt, function | ≤ 2 LSB | 0.331 / 0.506 / 0.006 LSB | tt / ss_cold / ff_hot | schematic, whole converter with the logic as the kit's cells, `signoff sim signoff/sar.toml conversion --corner C` |
-| conversion codes (record) | — | 95, 583, 934 / 96, 582, 933 / 93, 583, 936 | tt / ss_cold / ff_hot | the same runs, inputs −0.8, +0.13, +0.8 of full scale (ideal 102.5, 581.5, 926.5) |
-| bootstrap_ron (own row) | ≤ 100 Ω (70) | 54.4 Ω | ss_cold | schematic, `signoff sim signoff/sar.toml bootstrap --corner ss_cold` |
-| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.121 / 0.043 / 0.077 LSB | ss_cold / tt / ff_hot | schematic, the same bench at each corner |
-| dac_settle (own row) | ≤ 0.5 LSB | 0.0124 LSB | ss_cold, vddd 1.57 V | schematic, `signoff sim signoff/sar.toml dac_settle --corner ss_cold` |
+| function_tt, function | ≤ 2 LSB | 0.331 / 0.506 / 0.006 LSB | tt / ss_cold / ff_hot | schematic, whole converter with the logic as the kit's cells, `signoff sim signoff/sar.toml conversion --corner C`, CI at 29cd757 (before the rework) |
+| function, reworked cells | ≤ 2 LSB | 0.494 LSB, codes 96, 583, 933 | tt | schematic, the same bench on the sources of 15832e2 |
+| dc_linearity | ≤ 2 LSB | 0.429 / 0.371 / 0.314 LSB | tt / ss_cold / ff_hot | schematic with the array as drawn in the schematic (the row asks for the extracted array, not drawn yet), `signoff sim signoff/sar.toml dc_linearity --corner C` at 457a183 (before the rework); codes 44, 232, 420, 609, 797, 985 at ss_cold |
+| supply_bounce | ≤ 1 LSB | 0 / 0.125 LSB | tt / ss_cold | schematic, `signoff sim ... supply_bounce` at 457a183 (tt) and 2510b7a (ss_cold, doc/runs.md), before the rework |
+| power | ≤ 400 µW (300) | 70.5 µW: vdda 9.2, vddd 55.4, vrefh 7.4, vrefl −1.6, vcm 0.1 | tt | schematic, `signoff sim signoff/sar.toml power --corner tt` at 457a183 (before the rework; the driver's new capacitors add an estimated 8 µW, not simulated) |
+| stress (own row) | ≤ 1.98 V | 2.033 V, missed: the comparator's output inverters 2.059 V, the b9 dac_sw 2.031 V, the bootstrap 2.002 V, against 1.98 V plus the reference's 25.6 mV | ff_hot | schematic, `signoff sim signoff/sar.toml stress --corner ff_hot` on the sources of 15832e2 |
+| bootstrap_ron (own row) | ≤ 100 Ω (70) | 57.6 Ω | ss_cold | schematic, `signoff sim signoff/sar.toml bootstrap --corner ss_cold` on the sources of 15832e2 |
+| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.334 / 0.455 / 0.648 LSB, missed | ss_cold / tt / ff_hot | schematic, the same bench at each corner: a linear gain of about 0.1 % in the held sample |
+| bootstrap turn-off spread (record) | — | 42 / 40 / 47 ps over 0.3 to 1.5 V | ss_cold / tt / ff_hot | schematic, a scratch deck of the cell on its array (not a bench) |
+| dac_settle (own row) | ≤ 0.5 LSB | 0.0180 LSB | ss_cold, vddd 1.57 V | schematic, `signoff sim signoff/sar.toml dac_settle --corner ss_cold` at b6def6b |
 | dac_vcm (own row) | ≤ 0.5 mV | 7.3e-6 mV | ss_cold, vddd 1.57 V | schematic, the same run |
 | comp_decision | ≤ 5 ns (3 ns) | 1.02 ns | ss_cold | schematic, `signoff sim signoff/sar.toml comp_decision --corner ss_cold` |
 | comp_decision (record) | — | 0.72 ns / 0.56 ns | tt / ff_hot | schematic, the same with `--corner tt` / `ff_hot` |
@@ -82,39 +90,42 @@ run from the repository's root after `make`.
 | comp_noise | ≤ 0.8 mV rms (0.5) | 0.37 / 0.27 / 0.46 mV | tt / ss_cold / ff_hot | schematic, an estimate from .noise on the linearised integration phase, `signoff sim signoff/sar.toml comp_noise --corner C` |
 | comp_offset, σ of 30 samples | ≤ 5 mV (3; stretch row 3) | 2.60 mV | tt | schematic mismatch, `signoff sim signoff/sar.toml comp_offset --corner tt` |
 | comparator input capacitance | ≤ 50 fF | 36 fF (clkc high), 12 fF (reset) | ff_hot | schematic, an AC run at 10 MHz in a scratch deck (not a bench) |
-| comparator charge a decision | (50 µW budget) | 0.21 pC from vdda, about 8 µW at 2 MS/s | tt | schematic, a transient of the decision fixture with the earlier NOR latch (not a bench, not rerun) |
 | logic and clock power | ≤ 150 µW | 50.5 µW (37.4 µW at ss, −40 C, 1.62 V) | tt | the kit's transistor cells, `ngspice -b tests/cases/sar_logic_tt.sp` (and `_ss.sp`), at the earlier default tolerances |
 | weights k_min | (maximised) | 0.0203 | — | tools/weights.py |
 | array unit C_u | ≈ 9.2 fF at tt | 9.245 fF per unit, 2.367 pF on b9 | tt | schematic, tests/test_cdac.py (ngspice AC) |
 
 The conversion codes show a gain of about 1.018 against the ideal line, the top-plate parasitic
-of the switches, the comparator and the estimated routes; the line through the outer codes takes
-it out, as the best-fit line of dc_linearity will.
+of the switches, the comparator and the estimated routes; the best-fit line of dc_linearity takes
+it out. The recorded runs outside CI (doc/runs.md) hold the forced-offset run at the slow, low-MIM
+crossing, the half-width vcm switches (a miss), the stepped inputs near 0.605 V and each
+whole-converter bench at half its time step.
 
-Not met, or not built yet (every such row stands in `signoff/pending`): dc_linearity,
-supply_bounce, power, the model's rows (sndr, model_match), the logic's bench and flow rows, and
-the project's stress row. Scratch runs at ff_hot show devices past the stress limit in two cells,
-although no node is boosted past its plate: 2.578 V in the bootstrap's release inverter and
-2.100 V in the smallest bottom-plate switch's driver, against about 2.0 V for a kit inverter on the
-same rails (doc/failures.md). The stress bench comes with the other whole-converter benches.
+Not met, or not built yet (every such row stands in `signoff/pending`): the stress row, the
+bootstrap's settled error, the model's rows (sndr, model_match), the logic's bench and flow rows,
+the drawn array, the model and the datasheet.
 
 Three planted faults in signoff/sar.toml must each fail a row or a test: the comparator's input
 pair at the default length (comp_offset), the vcm switches at a quarter of their width
-(dac_settle, 18.3 LSB in a scratch run of the patched copy at ss_cold) and a reversed pair order
-in the logic (its Icarus test).
+(dac_settle, 18.3 LSB in a scratch run of the patched copy at ss_cold, before the driver rework)
+and a reversed pair order in the logic (its Icarus test).
 
 ## Simulation cost
 
 The logic synthesises to 233 cells (2,958 transistors; `make logic`, build/logic/sar_logic.stat).
 Every deck that carries it runs `.option klu trtol=1`, because at the default trtol a flip-flop at
-ss, 85 C, 1.62 V took a late D (doc/failures.md); with KLU this costs no more wall time than the
-defaults. The logic's own test runs at five crossings of the specification's ranges
-(tests/test_logic_tran.py, 217 to 310 s a run).
+ss, 85 C, 1.62 V took a late D (doc/failures.md). The logic's own test runs at five crossings of
+the specification's ranges (tests/test_logic_tran.py, 217 to 310 s a run).
 
-The conversion bench is 52.3 clock cycles (reset, the 11-cycle hold, three conversions). With the
-three corners running side by side on this 8-core machine it took 837 s of transient analysis at
-tt and 882 s at ss_cold, 16.0 and 16.9 s a clock cycle, so one conversion of 13 cycles costs
-about 210 s at tt and 220 s at ss_cold.
+| bench | simulations | clock cycles each | time at ss_cold on the loaded machine |
+|---|---|---|---|
+| conversion | 1 | 52.3 | 18 to 19 minutes |
+| dc_linearity | 2 side by side | 52.3 | 18 to 19 minutes |
+| supply_bounce | 2 side by side | 117.5 | 38 to 42 minutes (`minutes = 84`) |
+| power (tt only) | 1 | 79 | 29 minutes at tt |
+| stress (ff_hot only) | 1 | 67 | 25 minutes at ff_hot |
+
+These were measured with seven to ten simulations sharing the 8 cores, 20 to 22 s a clock cycle;
+alone, a cycle takes about 16 s (the conversion bench in CI at 29cd757).
 
 ## Set-up and use
 
@@ -129,11 +140,12 @@ read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and the sign-off
 OPEN` means that everything that failed stands in `signoff/pending`.
 
 Other targets: `make weights` (reruns the search and retypes the array), `make schematics`,
-`make logic`.
+`make logic`, and `make -j4 runs` for the recorded runs outside CI (doc/runs.md).
 
 ## Files
 
 xschem/ (leaf cells and xschemrc), spice/ (top level and the weights include), rtl/ (logic and the
-weights include), benches/ (ngspice decks), tools/ (weights, array generator, measurements),
-signoff/ (sar.toml, the locked limits' copy, pending), tests/ (cases/, fixtures/, faults/),
-doc/ (failures.md, design_review.rst).
+weights include), benches/ (ngspice decks and the two benches run as simulations side by side),
+tools/ (weights, array generator, measurements, stress checks), signoff/ (sar.toml, the locked
+limits' copy, pending), runs/ (the recorded runs' configuration and patches), tests/ (cases/,
+fixtures/, faults/), doc/ (failures.md, design_review.rst, runs.md).
