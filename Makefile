@@ -26,9 +26,12 @@ check-tools:
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
+# each whole-converter simulation holds about 2.2 GB, and two benches run two of them a job, so
+# four jobs keep the peak near 18 GB; ten or more at once ran this 23 GB machine out of memory
+SIGNOFF_JOBS ?= 4
 signoff: setup all
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
 # generated weights, committed
 weights:

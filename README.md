@@ -125,7 +125,8 @@ the specification's ranges (tests/test_logic_tran.py, 217 to 310 s a run).
 | stress (ff_hot only) | 1 | 67 | 25 minutes at ff_hot |
 
 These were measured with seven to ten simulations sharing the 8 cores, 20 to 22 s a clock cycle;
-alone, a cycle takes about 16 s (the conversion bench in CI at 29cd757).
+alone, a cycle takes about 16 s (the conversion bench in CI at 29cd757). Each simulation holds
+about 2.2 GB, so `make signoff` runs four jobs at a time (at most eight simulations).
 
 ## Set-up and use
 

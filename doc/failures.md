@@ -221,6 +221,14 @@ Cause: the vcm switch's gate goes to vss, so vddd's bounce does not change its |
 width its R·C of about 4.8 ns still settles each plate long before the sampling instant.
 Fix: none in the circuit, which is the cause of the blindness. The recorded run stands as a miss.
 
+## Whole-converter runs killed for memory
+Seen: a supply_bounce simulation at ff_hot exited with signal 9 after 40 minutes, and the kernel's
+log named the out-of-memory killer; ten to eleven whole-converter simulations were running.
+Cause: each simulation of the whole converter holds about 2.2 GB from the end of its set-up (the
+kit's models and some 6,000 transistors), whatever it saves, and the machine has 23 GB.
+Fix: `make signoff` runs `signoff run -j 4`, so that at most eight simulations run at once (the
+two side-by-side benches take two each), and the longest benches are listed first.
+
 ## Sign-off: the function row found no schematic of the logic
 Seen: in the first whole `signoff run`, function_tt passed while the row function (every corner)
 stopped with "schematic of sar_logic: there is no file build/xschem/sar_logic.spice", and the
