@@ -4,7 +4,8 @@ Runs outside CI, each made by a make target of mk/runs.mk on a patched copy of o
 (runs/variant.sh) and simulated with `signoff sim runs/recorded.toml BENCH --corner C`. Every
 figure here comes from the schematic, with the logic as the kit's transistor cells. None comes
 from the model or an extracted layout. The logs are under build/runs/NAME, which is not
-committed.
+committed. Every run here was made before the stress rework of the dac_sw driver (b6def6b) and
+the bootstrap (15832e2) and has not been repeated on them.
 
 ## Window at the slow, low-MIM crossing with a forced offset
 
@@ -63,5 +64,10 @@ whole-converter deck, nothing else changed) and runs each top-level bench once.
 |---|---|---|---|---|
 | conversion, ss_cold | 2510b7a | codes 96, 582, 933; mid_err 0.506 LSB (CI at 29cd757, the same circuit) | codes 96, 582, 933; mid_err 0.506 LSB | 12,173 and 15,432 |
 | dc_linearity, ss_cold | 2510b7a | codes 44, 232, 420, 609, 797, 985; inl 0.371 LSB (`signoff sim` at 457a183: the same circuit, the deck differing only in its comments) | codes 44, 232, 420, 609, 797, 985; inl 0.371 LSB | 12,234 and 15,442 to 15,483 a simulation |
+| supply_bounce, ss_cold | 2510b7a | quiet 959 ×5, 960 ×3; bouncing 959 ×4, 960 ×4; shift 0.125 LSB (`runs/variant.sh full_vcm supply_bounce ss_cold`, the same commit) | the same codes and shift | 28,090 to 28,157 and 34,926 to 35,109 a simulation |
 | stress, ff_hot | 2510b7a | stress_v 2.4042 V, worst 2.4258 V (Vgs of the bootstrap's Min), reference 2.0020 V (`signoff sim` at 457a183: the same circuit, the deck differing only in the names of its vectors) | stress_v 2.4024 V, worst 2.4233 V (the same device), reference 2.0013 V | 16,150 and 20,521 |
 | power, tt | 2510b7a | total 70.539 µW (vdda 9.248, vddd 55.358, vrefh 7.405, vrefl −1.552, vcm 0.080; `signoff sim` at 457a183: the same circuit, the deck differing only in its comments) | total 70.631 µW (vdda 9.246, vddd 55.451, vrefh 7.405, vrefl −1.552, vcm 0.080) | 18,324 and 23,757 |
+
+No code changed at half the step in any of the five benches; power moved by 0.13 % and the
+stress figure by 1.8 mV. The benches measure no edge time, so the 50 ps test on edges has
+nothing to read here.
