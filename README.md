@@ -76,7 +76,7 @@ on them here (CI reruns every row).
 | function, reworked cells | ≤ 2 LSB | 0.494 LSB, codes 96, 583, 933 | tt | schematic, the same bench on the sources of 15832e2 |
 | dc_linearity | ≤ 2 LSB | 0.429 / 0.371 / 0.314 LSB | tt / ss_cold / ff_hot | schematic with the array as drawn in the schematic (the row asks for the extracted array, not drawn yet), `signoff sim signoff/sar.toml dc_linearity --corner C` at 457a183 (before the rework); codes 44, 232, 420, 609, 797, 985 at ss_cold |
 | supply_bounce | ≤ 1 LSB | 0 / 0.125 LSB | tt / ss_cold | schematic, `signoff sim ... supply_bounce` at 457a183 (tt) and 2510b7a (ss_cold, doc/runs.md), before the rework |
-| power | ≤ 400 µW (300) | 70.5 µW: vdda 9.2, vddd 55.4, vrefh 7.4, vrefl −1.6, vcm 0.1 | tt | schematic, `signoff sim signoff/sar.toml power --corner tt` at 457a183 (before the rework; the driver's new capacitors add an estimated 8 µW, not simulated) |
+| power | ≤ 400 µW (300) | 80.5 µW: vdda 9.5, vddd 65.1, vrefh 7.4, vrefl −1.5, vcm 0.1 | tt | schematic, `signoff run` in CI at 3968a2f (with the rework; 70.5 µW before it, at 457a183) |
 | stress (own row) | ≤ 1.98 V | 2.033 V, missed: the comparator's output inverters 2.059 V, the b9 dac_sw 2.031 V, the bootstrap 2.002 V, against 1.98 V plus the reference's 25.6 mV | ff_hot | schematic, `signoff sim signoff/sar.toml stress --corner ff_hot` on the sources of 15832e2 |
 | bootstrap_ron (own row) | ≤ 100 Ω (70) | 57.6 Ω | ss_cold | schematic, `signoff sim signoff/sar.toml bootstrap --corner ss_cold` on the sources of 15832e2 |
 | bootstrap_settle (own row) | ≤ 0.25 LSB | 0.334 / 0.455 / 0.648 LSB, missed | ss_cold / tt / ff_hot | schematic, the same bench at each corner: a linear gain of about 0.1 % in the held sample |
