@@ -29,22 +29,6 @@ module sar_logic (
     $error("sar_logic: 2W - 1 does not fit the 11-bit dout");
   end
 
-  function automatic logic [9:0] half_step(input logic [3:0] c);
-    case (c)
-      4'd2:    half_step = 10'(SAR_W9);
-      4'd3:    half_step = 10'(SAR_W8);
-      4'd4:    half_step = 10'(SAR_W7);
-      4'd5:    half_step = 10'(SAR_W6);
-      4'd6:    half_step = 10'(SAR_W5);
-      4'd7:    half_step = 10'(SAR_W4);
-      4'd8:    half_step = 10'(SAR_W3);
-      4'd9:    half_step = 10'(SAR_W2);
-      4'd10:   half_step = 10'(SAR_W1);
-      4'd11:   half_step = 10'(SAR_W0);
-      default: half_step = 10'd0;
-    endcase
-  endfunction
-
   // reset synchroniser
   logic rst_m, rst_s;
   always_ff @(posedge clk or negedge rst_n)
@@ -144,10 +128,13 @@ module sar_logic (
     end
 
   // output code
-  logic [9:0] acc;  // half of the code above its LSB so far
-  always_ff @(posedge clk or negedge rst_s)
-    if (!rst_s) acc <= '0;
-    else        acc <= ((cyc == 4'd2) ? 10'd0 : acc) + (d ? half_step(cyc) : 10'd0);
+  // P holds d1 .. d10 by the last cycle, so the code is the sum of the weights left at vrefl
+  logic [9:0] sum;
+  assign sum = (P[9] ? 10'(SAR_W9) : 10'd0) + (P[8] ? 10'(SAR_W8) : 10'd0) +
+               (P[7] ? 10'(SAR_W7) : 10'd0) + (P[6] ? 10'(SAR_W6) : 10'd0) +
+               (P[5] ? 10'(SAR_W5) : 10'd0) + (P[4] ? 10'(SAR_W4) : 10'd0) +
+               (P[3] ? 10'(SAR_W3) : 10'd0) + (P[2] ? 10'(SAR_W2) : 10'd0) +
+               (P[1] ? 10'(SAR_W1) : 10'd0) + (P[0] ? 10'(SAR_W0) : 10'd0);
 
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
@@ -155,7 +142,7 @@ module sar_logic (
       valid <= 1'b0;
     end else if (last) begin
       valid <= run;
-      if (run) dout <= {acc, d};
+      if (run) dout <= {sum, d};
     end
 
 endmodule
