@@ -26,10 +26,10 @@ vrst srst 0 pwl(0 0 {1.3*tclk} 0 {1.3*tclk+0.3n} {vddd-0.05})
 rrst srst rst_n 100
 
 * inputs between the extremes
-vip sip 0 pwl(0 1.5 {16*tclk} 1.5 {16*tclk+2n} 0.3 {29*tclk} 0.3 {29*tclk+2n} 1.5
-+ {42*tclk} 1.5 {42*tclk+2n} 0.3 {55*tclk} 0.3 {55*tclk+2n} 1.5)
-vin sin 0 pwl(0 0.3 {16*tclk} 0.3 {16*tclk+2n} 1.5 {29*tclk} 1.5 {29*tclk+2n} 0.3
-+ {42*tclk} 0.3 {42*tclk+2n} 1.5 {55*tclk} 1.5 {55*tclk+2n} 0.3)
+* two conversions and the third sample take each side both ways between 0.3 and 1.5 V, and
+* return every plate from vrefl and from vrefh
+vip sip 0 pwl(0 1.5 {16*tclk} 1.5 {16*tclk+2n} 0.3 {29*tclk} 0.3 {29*tclk+2n} 1.5)
+vin sin 0 pwl(0 0.3 {16*tclk} 0.3 {16*tclk+2n} 1.5 {29*tclk} 1.5 {29*tclk+2n} 0.3)
 rip sip vinp 50
 rin sin vinn 50
 
@@ -67,7 +67,7 @@ crefp refp 0 5f
 .option klu trtol=1
 .control
 set num_threads=1
-tran 0.5n 2577n
+tran 0.5n 1577n
 let fixture1 = vecmax(v(vdda) - v(vss))
 echo "rail vdda $&fixture1" > stress.dev
 let fixture2 = vecmax(v(vddd) - v(vss))

@@ -2,10 +2,13 @@
 # Their results are written up in doc/runs.md. `make -j4 runs` runs them side by side.
 HALF_STEP := conversion:ss_cold dc_linearity:ss_cold supply_bounce:ss_cold power:tt stress:ff_hot
 HALF_STEP_RUNS := $(foreach b,$(HALF_STEP),run-half-step-$(firstword $(subst :, ,$(b))))
-.PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS)
+CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_low ss_lowcap ff_highcap
+CROSSING_BENCHES := bootstrap dac_settle comp_decision
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),run-cross-$(b)-$(c)))
+.PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS) crossings $(CROSSING_RUNS) run-mismatch
 RUN := runs/variant.sh
 
-runs: run-steps run-half-vcm run-offset run-half-step
+runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch
 
 run-steps: all
 	$(RUN) steps steps ss_cold
@@ -20,3 +23,13 @@ run-half-step: $(HALF_STEP_RUNS)
 
 $(HALF_STEP_RUNS): run-half-step-%: all
 	$(RUN) half_step_$* $* $(lastword $(subst :, ,$(filter $*:%,$(HALF_STEP)))) runs/half_step.patch
+
+# each block's shortest bench at the crossings
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): run-cross-%: all
+	$(RUN) cross_$* $(word 1,$(subst -, ,$*)) $(word 2,$(subst -, ,$*))
+
+# dc_linearity at tt with two fixed-seed mismatch draws of every transistor and MIM unit
+run-mismatch: all
+	SIM_ARGS="--samples 2" $(RUN) mismatch dc_linearity tt

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # usage: runs/variant.sh NAME BENCH CORNER [PATCH ...]
 # The run is made on the last commit, with the logic built here, and logged in build/runs/NAME.
+# SIM_ARGS adds options to signoff sim, such as --samples for a mismatch draw.
 set -euo pipefail
 name=$1 bench=$2 corner=$3
 shift 3
@@ -16,4 +17,4 @@ for p in "$@"; do
   patch -s -p1 < "$root/$p"
 done
 make -s schematics stress
-signoff sim runs/recorded.toml "$bench" --corner "$corner" --out "$root/$dest/out" 2>&1 | tee "$root/$dest/run.log"
+signoff sim runs/recorded.toml "$bench" --corner "$corner" ${SIM_ARGS:-} --out "$root/$dest/out" 2>&1 | tee "$root/$dest/run.log"

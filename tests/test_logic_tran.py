@@ -16,10 +16,9 @@ CODE = 719
 DECKS = ["sar_logic_tt.sp", "sar_logic_ss.sp", "sar_logic_ss_hot.sp", "sar_logic_ff_cold.sp",
          "sar_logic_ff_hot_low.sp"]
 
-# without these two lines ngspice spends minutes expanding the netlist's 233 cells
+# without these two lines ngspice spends minutes expanding the netlist's cells
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
-JOBS = max(1, min(5, int(os.environ.get("LOGIC_TRAN_JOBS", "5"))))
 TIMEOUT_S = 1800
 
 
@@ -33,29 +32,57 @@ def start(deck, folder):
     return proc, log
 
 
+class Runs:
+    """Decks started together, each in its own folder, and waited for once."""
+
+    def __init__(self, decks):
+        self.decks = list(decks)
+        self.base = None
+        self.running = {}
+        self.results = None
+
+    def start(self, base):
+        self.base = base
+        deadline = time.monotonic() + TIMEOUT_S
+        for deck in self.decks:
+            proc, log = start(deck, base / deck.stem)
+            self.running[deck.name] = (proc, log, deadline)
+
+    def wait(self):
+        """{deck name: (exit code, log)}"""
+        if self.results is None:
+            self.results = {}
+            while self.running:
+                for name, (proc, log, deadline) in list(self.running.items()):
+                    code = proc.poll()
+                    if code is None and time.monotonic() > deadline:
+                        proc.kill()
+                        proc.wait()
+                        code = "timeout"
+                    if code is not None:
+                        log.close()
+                        text = (self.base / Path(name).stem / "run.log").read_text()
+                        self.results[name] = (code, text)
+                        del self.running[name]
+                time.sleep(1)
+        return self.results
+
+    def stop(self):
+        for proc, log, _ in self.running.values():
+            proc.kill()
+            proc.wait()
+            log.close()
+        self.running = {}
+
+
 def run_all(decks, base):
-    """Runs each deck in its own folder, JOBS at a time; returns {deck name: (exit code, log)}."""
-    results = {}
-    waiting = list(decks)
-    running = {}
-    deadline = {}
-    while waiting or running:
-        while waiting and len(running) < JOBS:
-            deck = waiting.pop(0)
-            running[deck.name] = start(deck, base / deck.stem)
-            deadline[deck.name] = time.monotonic() + TIMEOUT_S
-        for name, (proc, log) in list(running.items()):
-            code = proc.poll()
-            if code is None and time.monotonic() > deadline[name]:
-                proc.kill()
-                proc.wait()
-                code = "timeout"
-            if code is not None:
-                log.close()
-                results[name] = (code, (base / Path(name).stem / "run.log").read_text())
-                del running[name]
-        time.sleep(1)
-    return results
+    runs = Runs(decks)
+    runs.start(base)
+    return runs.wait()
+
+
+# tests/conftest.py starts these once collection is done, so that they run beside the other tests
+CROSSINGS = Runs(CASES / d for d in DECKS)
 
 
 def figure(log, name):
@@ -66,7 +93,9 @@ def figure(log, name):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     assert NETLIST.is_file(), f"{NETLIST.relative_to(ROOT)} is missing: run make logic"
-    return run_all([CASES / d for d in DECKS], tmp_path_factory.mktemp("logic_tran"))
+    if CROSSINGS.base is None:
+        CROSSINGS.start(tmp_path_factory.mktemp("logic_tran"))
+    return CROSSINGS.wait()
 
 
 @pytest.mark.parametrize("deck", DECKS)
