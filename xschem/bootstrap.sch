@@ -221,4 +221,14 @@ at turn-on is soft. mk2 6/8 um holds sk
 against gp through ck 5 x 5 um, about 50 fF,
 a kick of about 1 V on gp over bb. rk 1 um of
 high_po 1p41 keeps gp's swing off sk} 3840 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -200 0 0 {name=Md L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4480 -200 0 0 {name=l232 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 4520 -230 0 1 {name=l233 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 4520 -170 0 1 {name=l234 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 4520 -200 0 1 {name=l235 sig_type=std_logic lab=vss}
+T {md 0.84/8, source and drain on the plate: its
+channel charge, smaller at a high plate by body
+effect, cancels the input-dependent part of msw's
+turn-off charge. 0.84 splits the residual gain
+between ss_cold (over) and ff_hot (under)} 4440 -150 0 0 0.18 0.18 {}
 T {internal routes are a few fF each, under the device loads on every node, so none is drawn} -200 100 0 0 0.18 0.18 {}
