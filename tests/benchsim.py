@@ -1,4 +1,5 @@
 """Scratch copies of the project for the benches' own tests, simulated with `signoff sim`."""
+import os
 import re
 import shutil
 import subprocess
@@ -32,7 +33,12 @@ def command(proj, bench, *extra):
 
 
 def logs_of(proj):
-    return {p.parent.name: p.read_text() for p in (proj / "out").rglob("run.log")}
+    """Each corner's run.log, followed by its post.log where the bench has a post step."""
+    found = {}
+    for log in (proj / "out").rglob("run.log"):
+        post = log.with_name("post.log")
+        found[log.parent.name] = log.read_text() + (post.read_text() if post.is_file() else "")
+    return found
 
 
 def sim(proj, bench, *extra):
@@ -42,12 +48,16 @@ def sim(proj, bench, *extra):
 
 
 def sim_together(runs, timeout=900):
-    """Runs {key: (project, bench)} side by side and returns {key: logs}."""
-    procs = {key: subprocess.Popen(command(proj, bench), cwd=proj, stdout=subprocess.DEVNULL,
-                                   stderr=subprocess.DEVNULL)
-             for key, (proj, bench) in runs.items()}
-    for proc in procs.values():
-        proc.wait(timeout=timeout)
+    """Runs {key: (project, bench)} side by side, at most $BENCHSIM_JOBS at once (all of them
+    when it is unset), and returns {key: logs}."""
+    items = list(runs.items())
+    jobs = int(os.environ.get("BENCHSIM_JOBS", "0")) or len(items)
+    for start in range(0, len(items), jobs):
+        procs = [subprocess.Popen(command(proj, bench), cwd=proj, stdout=subprocess.DEVNULL,
+                                  stderr=subprocess.DEVNULL)
+                 for _, (proj, bench) in items[start:start + jobs]]
+        for proc in procs:
+            proc.wait(timeout=timeout)
     return {key: logs_of(proj) for key, (proj, _) in runs.items()}
 
 
