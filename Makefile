@@ -26,9 +26,10 @@ check-tools:
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
-# each whole-converter simulation holds about 2.2 GB, and two benches run two of them a job, so
-# four jobs keep the peak near 18 GB; ten or more at once ran this 23 GB machine out of memory
-SIGNOFF_JOBS ?= 4
+# each whole-converter simulation holds about 1.9 GB, and two benches run two of them a job, so
+# five jobs keep the peak near 19 GB (ten simulations); eleven at 2.2 GB each ran this 23 GB
+# machine out of memory
+SIGNOFF_JOBS ?= 5
 signoff: setup all
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done

@@ -193,9 +193,9 @@ off 40 to 47 ps apart over 0.3 to 1.5 V at every corner, and every device of the
 within the limit in a cell-level scratch bench at ff_hot (1.979 V). It costs the settled-error
 row: 0.334, 0.455 and 0.648 LSB at ss_cold, tt and ff_hot against 0.25, a linear gain error of
 about 0.1 % (the held difference about 1 mV short at full scale, 0.002 LSB at 0 V), with the
-pedestal at ff_hot moving from -5.74 mV at 0.36 V to -7.24 mV at 1.44 V. Its cause is not found;
-a wider or narrower Mgb and a weaker Mdis each left it above 0.58 LSB at ff_hot. The row stands
-open in signoff/pending.
+pedestal at ff_hot moving from -5.74 mV at 0.36 V to -7.24 mV at 1.44 V. A wider or narrower Mgb
+and a weaker Mdis each left it above 0.58 LSB at ff_hot. The cause was the feedthrough dummy,
+which this rework left out (the entry on the dummy below).
 
 ## Comparator: output inverters kicked above vdda in the converter
 Seen: the whole-converter stress bench at ff_hot read 2.060 V (Vgs of Mi1n and Mi2n, Vgd of Mi1p
@@ -237,3 +237,17 @@ Cause: the logic was listed as a [[cell]] with a `netlist` key, and a row held a
 looks for a schematic of each cell that its bench uses, falling back to the library's pattern.
 Fix: the logic's transistor netlist is the cell's `schematic`; a scratch configuration with one
 row at every corner on a bench that instantiates the logic then passed at all three corners.
+
+## Bootstrap: the feedthrough dummy left out of the reworked cell
+Seen: after the turn-off was referred to bb, bootstrap_settle read 0.455, 0.334 and 0.648 LSB at
+tt, ss_cold and ff_hot, a held difference short of the input by about 0.1 % at full scale.
+Cause: the rework dropped the dummy Md (drain and source on the plate, gate on the boosted node),
+whose channel charge cancels the switch's input-dependent overlap feedthrough. Put back at its
+old 1.2/8 it over-corrects at every corner (0.223, 0.275 and 0.148 LSB; +0.52, +0.64 and +0.35 mV
+at full scale), because the latched turn-off injects less charge than the old one; at 0.8/8 it
+leaves ff_hot under-corrected (0.157 LSB).
+Fix: Md at 0.84/8, which splits the remaining error between ss_cold and ff_hot: 0.023, 0.097 and
+0.129 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/sar.toml bootstrap --corner C` on the
+sources of 9d7bcd9). On-resistance at ss_cold rose from 57.6 to 59.6 ohm, because the dummy's
+gate loads the boosted node, and the cell's worst device in the stress bench moved from 2.0022
+to 2.0019 V.
