@@ -111,22 +111,39 @@ and a reversed pair order in the logic (its Icarus test).
 
 ## Simulation cost
 
-The logic synthesises to 233 cells (2,958 transistors; `make logic`, build/logic/sar_logic.stat).
-Every deck that carries it runs `.option klu trtol=1`, because at the default trtol a flip-flop at
-ss, 85 C, 1.62 V took a late D (doc/failures.md). The logic's own test runs at five crossings of
-the specification's ranges (tests/test_logic_tran.py, 217 to 310 s a run).
+The logic synthesises to 190 cells (2,425 transistors; `make logic`, build/logic/sar_logic.stat).
+The output code is the sum of the weights of the pairs stored at vrefl, so the logic holds no
+accumulator. Every deck that carries it runs `.option klu trtol=1`, because at the default trtol
+a flip-flop at ss, 85 C, 1.62 V took a late D (doc/failures.md). The logic's own test runs at five
+crossings of the specification's ranges (tests/test_logic_tran.py); its runs start as soon as
+pytest has collected them, beside the other tests.
 
-| bench | simulations | clock cycles each | time at ss_cold on the loaded machine |
-|---|---|---|---|
-| conversion | 1 | 52.3 | 18 to 19 minutes |
-| dc_linearity | 2 side by side | 52.3 | 18 to 19 minutes |
-| supply_bounce | 2 side by side | 117.5 | 38 to 42 minutes (`minutes = 84`) |
-| power (tt only) | 1 | 79 | 29 minutes at tt |
-| stress (ff_hot only) | 1 | 67 | 25 minutes at ff_hot |
+One cycle of the whole converter, profiled with `rusage everything` on the conversion deck cut to
+30 clock cycles at tt (scratch copies of the deck that `signoff sim` wrote, four other simulations
+sharing the cores):
 
-These were measured with seven to ten simulations sharing the 8 cores, 20 to 22 s a clock cycle;
-alone, a cycle takes about 16 s (the conversion bench in CI at 29cd757). Each simulation holds
-about 2.2 GB, so `make signoff` runs four jobs at a time (at most eight simulations).
+| logic | transistors in the converter | time a cycle | equations | accepted / rejected points | iterations a point | device load | factor | memory |
+|---|---|---|---|---|---|---|---|---|
+| 233 cells, with an accumulator | about 3,490 | 9.9 s | 18,754 | 5,592 / 1,241 | 5.1 | 71 % | 14 % | 2.23 GB |
+| 190 cells (the design) | about 2,950 | 7.8 s | 15,716 | 5,474 / 1,180 | 5.0 | 71 % | 14 % | 1.89 GB |
+
+Memory grows by about 0.63 MB a transistor, because each instance of the kit's transistors
+carries its own copy of the kit's binned models; a run with 1,000 transistors and nothing else
+holds 676 MB, one with 1,000 MIM units 28 MB. The logic is 82 % of the transistors, so it sets
+both the time and the memory of a cycle.
+
+| bench | simulations | clock cycles each | corners | time a cycle |
+|---|---|---|---|---|
+| supply_bounce | 2 side by side | 117.5 | 3 | |
+| dc_linearity | 2 side by side | 52.3 | 3 | |
+| conversion | 1 | 52.3 | 3 | 8.5 s at ss_cold |
+| power | 1 | 79 | tt | 8.2 s (the deck cut to 65 cycles) |
+| stress | 1 | 41 | ff_hot | 8.3 s |
+| bootstrap_thd | 1 | 64 samples of the cells alone | 3 | 1.1 minutes a run at ss_cold |
+
+The times a cycle were measured with four or five simulations sharing the 8 cores, on the
+sources of db60d20 (conversion, power) and a4a05bc (stress). `make signoff` runs five jobs at a
+time, at most ten whole-converter simulations of 1.9 GB.
 
 ## Set-up and use
 
