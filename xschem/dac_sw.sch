@@ -36,70 +36,85 @@ C {devices/lab_pin.sym} 820 230 0 1 {name=l11 sig_type=std_logic lab=vrefl}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Ml: vrefl switch 0.12/0.15 a unit of scale,
 3.84 um on b9: about 315 ohm at ss_cold} 860 160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Myp1 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l13 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l14 sig_type=std_logic lab=vddd}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l15 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l16 sig_type=std_logic lab=vddd}
-T {y = nor(hi, lo, gl): vcm wanted and the vrefl switch
-already off. Pull-up 1.5 a device, 0.1 a unit of scale
-on b8 and b9, so that Mc turns on soon after Ml turns
-off. The plate floats in between while the top plate
-moves, and a slower y let b9 fall to -0.12 v.} 60 -340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Myp2 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l17 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l18 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l20 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Myp3 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l21 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l22 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l23 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l24 sig_type=std_logic lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Myp1 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l201 sig_type=std_logic lab=ghb}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l202 sig_type=std_logic lab=vddd}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l203 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l204 sig_type=std_logic lab=vddd}
+T {y = nor(hi, lo, gl, ghb): vcm wanted, with the vrefl
+and vrefh switches both off. Pull-ups 1.5 a device, 0.1
+a unit of scale on b8 and b9, so that Mc turns on soon
+after Ml or Mh turns off. The plate floats in between
+while the top plate moves, and a slower y let b9 fall
+to -0.12 v. ghb and gl fall last at the return. With
+ghb next to y, its edge took y 20 mV below vss in the
+small cells, so ghb is at the top and gl next to y.} 60 -440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Myp2 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l205 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l206 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l207 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l208 sig_type=std_logic lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Myp3 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l209 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l210 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l211 sig_type=std_logic lab=y3}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l212 sig_type=std_logic lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Myp4 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l213 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l214 sig_type=std_logic lab=y3}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l215 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l216 sig_type=std_logic lab=vddd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Myn1 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l25 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l26 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l217 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l218 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=Myn2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l29 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l30 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l221 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l222 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=Myn3 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l33 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l34 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Mgp1 L=0.15 W="'max(1.0, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l37 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l38 sig_type=std_logic lab=vddd}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l39 sig_type=std_logic lab=gcb}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l40 sig_type=std_logic lab=vddd}
-T {gcb = nand(y, gh): the vcm switch turns on only
-once gh is high. 0.15 a unit of scale drives
-the Mc gate (about 100 fF on b9), at least 1 um
-to hold gcb at vddd while gl and gh switch.} 460 -340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=Mgp2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l41 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 520 -330 0 1 {name=l42 sig_type=std_logic lab=vddd}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l43 sig_type=std_logic lab=gcb}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=l44 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=Mgn1 L=0.15 W="'max(0.42, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l45 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l46 sig_type=std_logic lab=gcb}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l47 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {y sits at the bottom of the stack because it falls
-first. With gh there, g1 was left floating and
-kicked below vss (2.19 v across Mgn1 at ff_hot).
-Mgn1 0.1 and Mgn2 0.15 a unit of scale pull gcb
-down within the return's gap from b7 up.} 460 -140 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mgn2 L=0.15 W="'max(1.5, 0.15*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l49 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l50 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l225 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l226 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Myn4 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l229 sig_type=std_logic lab=ghb}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l230 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mkp L=0.15 W="0.84" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l233 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l234 sig_type=std_logic lab=vddd}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l235 sig_type=std_logic lab=ghb}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=l236 sig_type=std_logic lab=vddd}
+T {ghb = not(gh) brings the vrefh switch's state into y.
+ck holds ghb against the gh edge at the return, which
+lifted it 45 mV over vddd without it.} 460 -540 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=Mkn L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l237 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l238 sig_type=std_logic lab=ghb}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Mgp L=0.15 W="'max(2.0, 0.4*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l241 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l242 sig_type=std_logic lab=vddd}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l243 sig_type=std_logic lab=gcb}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l244 sig_type=std_logic lab=vddd}
+T {gcb = not(y), one wide nfet to vss. At the return the
+sampling switch pulls the top plate and the b9 plate
+down by 0.7 v within 0.2 ns, and the Mc gate follows
+through the channel. Through a nand's two-device stack
+gcb fell 50 mV below vss; Mgn at 0.4 a unit of scale
+holds it within 5 mV. Mgp as wide, so that the rise of
+y through the Mgn overlap lifts gcb less than 20 mV
+over vddd.} 460 -340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=Mgn L=0.15 W="'max(1.0, 0.4*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l245 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l246 sig_type=std_logic lab=gcb}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l248 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=Mhp1 L=0.15 W="'max(0.42, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l53 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l54 sig_type=std_logic lab=vddd}
@@ -108,7 +123,7 @@ C {devices/lab_pin.sym} 420 200 0 1 {name=l56 sig_type=std_logic lab=vddd}
 T {gh = nand(hi, gcb). Mhp1 0.1 a unit of scale
 and ch hold gh at vddd against the gcb edge. At
 0.2, gh rose fast enough at the return to kick
-gcb past vddd (2.012 v across Mgp1 on b7).} 460 160 0 0 0.18 0.18 {}
+gcb past vddd (2.012 v across the gcb pull-up on b7).} 460 160 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=Mhp2 L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l57 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l58 sig_type=std_logic lab=vddd}
@@ -119,8 +134,8 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l61 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l62 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l63 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Mhp2 and Mgp2 couple gcb and gh into each other
-and stay at minimum width, as wider ones kicked gh
+T {Mhp2 couples gcb and gh into each other and stays
+at minimum width, as wider coupling devices kicked gh
 to 2.17 v at ff_hot. With ch and cg holding both
 nodes, Mhn1 and Mhn2 are 0.84 for a faster gh fall.} 460 260 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=Mhn2 L=0.15 W="'max(0.84, 0.08*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -153,14 +168,16 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l81 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l82 sig_type=std_logic lab=l1}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mip L=0.15 W="2" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mip L=0.15 W="'max(2, 0.3*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l85 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l86 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l87 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l88 sig_type=std_logic lab=vddd}
-T {inverter 2/2 drives cl and the Ml gate (about
-6 fF on b9). Min 0.1 a unit of scale on b9 so
-that gl falls within the return's gap.} 460 560 0 0 0.18 0.18 {}
+T {inverter drives cl and the Ml gate (about 6 fF
+on b9). Min 0.1 a unit of scale on b9 so that gl
+falls within the return's gap. Mip 0.3 a unit of
+scale from b7 up holds gl as glb rises, which
+lifted gl 25 mV over vddd at 2 um.} 460 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Min L=0.15 W="'max(2, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l89 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l90 sig_type=std_logic lab=gl}
@@ -181,8 +198,11 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=Cb model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l101 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {cy, cg, ch, cl and cb, mim of 9 to 20 fF, hold the
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 550 0 0 {name=Ck model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 520 0 0 {name=l249 sig_type=std_logic lab=ghb}
+C {devices/lab_pin.sym} 1200 580 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {cy, cg, ch, cl, cb and ck, mim of 9 to 20 fF, hold the
 driver nodes at their rails while the next gate's edge
 couples in through its gate-drain overlap. Without them
 y fell 55 mV below vss as gcb rose 90 mV above vddd at
-the return (2.10 v across Mgp1 at ff_hot).} 1260 -260 0 0 0.18 0.18 {}
+the return (2.10 v across the gcb pull-up at ff_hot).} 1260 -260 0 0 0.18 0.18 {}
