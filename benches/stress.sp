@@ -4,10 +4,11 @@ stress
 .param vcm=0.9 tclk=38.4615n
 
 * supplies
-* vddd sits 50 mV low, so that its bounce peaks at the highest rail
-vsa sa 0 {vdd}
+* vddd sits 50 mV low, so that its bounce peaks at the highest rail; both sources stand 1 mV
+* under it because current flowing back lifts each rail by about 0.5 mV
+vsa sa 0 {vdd-0.001}
 ra sa vdda 0.5
-vsd sd 0 pulse({vddd-0.1} {vddd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
+vsd sd 0 pulse({vddd-0.101} {vddd-0.001} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rd sd vddd 0.5
 rg vss 0 0.5
 
@@ -50,59 +51,18 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-* reference inverters on the clock's edges and on a pair line's
-xrefa clk vss vss vdda vdda refa sky130_fd_sc_hd__clkinv_1
-xrefd clk vss vss vddd vddd refd sky130_fd_sc_hd__clkinv_1
-xrefp xadc.ph0 vss vss vddd vddd refp sky130_fd_sc_hd__clkinv_1
-crefa refa 0 5f
-crefd refd 0 5f
-crefp refp 0 5f
-
 * power-up state
 .ic v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0 v(xadc.cmpn)=0
 .ic v(xadc.xbootp.bt)=0 v(xadc.xbootp.bb)=0 v(xadc.xbootp.g)=0
 .ic v(xadc.xbootn.bt)=0 v(xadc.xbootn.bb)=0 v(xadc.xbootn.g)=0
 
-.save v(clk) v(vdda) v(vddd) v(vss) v(refa) v(refd) v(xadc.ph0) v(refp)
 .option klu trtol=1
 .control
 set num_threads=1
 tran 0.5n 1577n
-let fixture1 = vecmax(v(vdda) - v(vss))
-echo "rail vdda $&fixture1" > stress.dev
-let fixture2 = vecmax(v(vddd) - v(vss))
-echo "rail vddd $&fixture2" >> stress.dev
-let fixture3 = vecmax(abs(v(clk) - v(vdda)))
-echo "ref refa gs_p $&fixture3" >> stress.dev
-let fixture4 = vecmax(abs(v(clk) - v(refa)))
-echo "ref refa gd $&fixture4" >> stress.dev
-let fixture5 = vecmax(abs(v(refa) - v(vdda)))
-echo "ref refa ds_p $&fixture5" >> stress.dev
-let fixture6 = vecmax(abs(v(clk) - v(vss)))
-echo "ref refa gs_n $&fixture6" >> stress.dev
-let fixture7 = vecmax(abs(v(refa) - v(vss)))
-echo "ref refa ds_n $&fixture7" >> stress.dev
-let fixture8 = vecmax(abs(v(clk) - v(vddd)))
-echo "ref refd gs_p $&fixture8" >> stress.dev
-let fixture9 = vecmax(abs(v(clk) - v(refd)))
-echo "ref refd gd $&fixture9" >> stress.dev
-let fixture10 = vecmax(abs(v(refd) - v(vddd)))
-echo "ref refd ds_p $&fixture10" >> stress.dev
-let fixture11 = vecmax(abs(v(refd) - v(vss)))
-echo "ref refd ds_n $&fixture11" >> stress.dev
-let fixture12 = vecmax(abs(v(xadc.ph0) - v(vss)))
-echo "ref refp gs_n $&fixture12" >> stress.dev
-let fixture13 = vecmax(abs(v(xadc.ph0) - v(vddd)))
-echo "ref refp gs_p $&fixture13" >> stress.dev
-let fixture14 = vecmax(abs(v(xadc.ph0) - v(refp)))
-echo "ref refp gd $&fixture14" >> stress.dev
-let fixture15 = vecmax(abs(v(refp) - v(vss)))
-echo "ref refp ds_n $&fixture15" >> stress.dev
-let fixture16 = vecmax(abs(v(refp) - v(vddd)))
-echo "ref refp ds_p $&fixture16" >> stress.dev
 rusage everything
 .endc
 
-* transistor checks
+* reference inverters, rails and transistor checks
 .include $ROOT/build/stress/checks.inc
 .end

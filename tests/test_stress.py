@@ -79,9 +79,37 @@ def test_real_netlists_give_three_pairs_a_transistor():
                               + per_cell["comparator"])
 
 
+# ---- reference inverters ----
+
+def test_references_on_every_pair_line():
+    assert stress.reference_nets(TOP) == ["ph0", "pl0", "ph1", "pl1"]
+    refs = stress.reference_inverters(TOP, "xadc", "clk")
+    assert refs == [("ref_clk_a", "clk", "vdda"), ("ref_clk_d", "clk", "vddd"),
+                    ("ref_ph0", "xadc.ph0", "vddd"), ("ref_pl0", "xadc.pl0", "vddd"),
+                    ("ref_ph1", "xadc.ph1", "vddd"), ("ref_pl1", "xadc.pl1", "vddd")]
+
+
+def test_references_need_pair_lines():
+    with pytest.raises(stress.StressError):
+        stress.reference_nets(TOP.replace("xswp0 bp0", "* xswp0 bp0").replace("xswp1 bp1", "* xswp1 bp1"))
+    with pytest.raises(stress.StressError):
+        stress.reference_nets(TOP.replace(".subckt sar_adc", ".subckt sar_top"))
+
+
+def test_reference_checks_cover_both_devices():
+    found = stress.reference_checks([("ref_ph0", "xadc.ph0", "vddd")])
+    assert found == [("ref_ph0", "gs_p", "xadc.ph0", "vddd"), ("ref_ph0", "gd", "xadc.ph0", "ref_ph0"),
+                     ("ref_ph0", "ds_p", "ref_ph0", "vddd"), ("ref_ph0", "gs_n", "xadc.ph0", "vss"),
+                     ("ref_ph0", "ds_n", "ref_ph0", "vss")]
+
+
 # ---- the checks run by ngspice on a known signal ----
 
 DECK = """stress test
+* a stand-in for the kit's inverter whose high output stands 30 mV over its rail
+.subckt sky130_fd_sc_hd__clkinv_1 a vgnd vnb vpb vpwr y
+by y vgnd v = v(a) < 0.9 ? v(vpwr) + 0.03 : 0
+.ends
 .subckt test_nfet d g s b l=1 w=1 nf=1 ad=0 as=0
 rgs g s 1meg
 rds d s 1meg
@@ -107,8 +135,6 @@ vdd vddd 0 1.8
 xadc vinp vinn vrefh vrefl vcm clk rst_n vdda vddd vss sar_adc
 .control
 tran 1n 400n
-echo "rail vdda 1.8" > stress.dev
-echo "ref refa ds_n 1.83" >> stress.dev
 .endc
 .include checks.inc
 .end
@@ -116,7 +142,8 @@ echo "ref refa ds_n 1.83" >> stress.dev
 
 
 def test_ngspice_runs_the_checks(tmp_path):
-    (tmp_path / "checks.inc").write_text(stress.control_block(items()))
+    refs = [("ref_clkc", "xadc.clkc", "vdda")]
+    (tmp_path / "checks.inc").write_text(stress.control_block(items(), refs))
     cells = "\n".join(CELLS.values()).replace("XCb g vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1",
                                               "cb g vss 1p")
     (tmp_path / "deck.sp").write_text(DECK.format(cells=cells, top=TOP))
