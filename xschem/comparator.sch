@@ -11,7 +11,7 @@ The decision stays on outp/outn through the reset phase until the next evaluatio
 so the logic captures it on the falling edge of its clock.
 Junction areas: the kit symbols' ad/as/pd/ps expressions (0.29 um diffusion per finger end).
 Wire loads: every internal net stays inside this small cell; estimated at 1 to 2 fF each, below the
-device and MIM capacitance on every node (the integrating nodes carry 20 fF MIM each), so none is drawn.
+device and MIM capacitance on every node (the integrating and latch nodes carry MIM), so none is drawn.
 The output route to the logic is an estimated load of the top level.} -200 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -380 0 0 {name=p1 lab=inp sim_pinnumber=1}
 C {devices/ipin.sym} -200 -340 0 0 {name=p2 lab=inn sim_pinnumber=2}
@@ -140,15 +140,15 @@ T {output latch: cross-coupled inverters, set by nfets from sp and sn.
 No series devices, so every node is driven by a gate at all times.
 In reset sp = sn = 0 and the inverters hold the decision.
 Each output drives the logic's D input (one flop) and its route.} 2000 -620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=Ms1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=Ms1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -200 0 0 {name=l69 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2120 -230 0 1 {name=l70 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {Ms1, Ms2: set nfets 2/0.15, about five times the
-current of the 1/0.15 keeper pfet they overcome
-at every corner, so a set always wins} 2050 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=Ms2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Ms1, Ms2: set nfets 1/0.15 against the 1/0.15
+keeper pfet, helped by Mf1, Mf2 on the other side;
+1 um, so the held low output is kicked less} 2050 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=Ms2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 -200 0 0 {name=l73 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2720 -230 0 1 {name=l74 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2720 -170 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -158,21 +158,54 @@ C {devices/lab_pin.sym} 2280 -400 0 0 {name=l77 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l78 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l79 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l80 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Mk1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Mk1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -200 0 0 {name=l81 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2320 -230 0 1 {name=l82 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2320 -170 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {Mk1, Mk2: keeper inverters, pfet 1/0.15 for the
-output's rise into the flop, nfet 0.65/0.15
-to hold the low side} 2250 -520 0 0 0.18 0.18 {}
+output's rise into the flop, nfet 1/0.15 holds the
+low side below 20 mV when the set input falls} 2250 -520 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=Mk2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l85 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2520 -430 0 1 {name=l86 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2520 -370 0 1 {name=l87 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l88 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=Mk2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=Mk2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -200 0 0 {name=l89 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2520 -230 0 1 {name=l90 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2520 -170 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 -200 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=Mf1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -200 0 0 {name=l93 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2920 -230 0 1 {name=l94 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2920 -170 0 1 {name=l95 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2920 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {Mf1, Mf2: followers 1/0.15 that pull the output
+being set high while Ms1 or Ms2 pulls the other low,
+so the falling output can't drag the low one
+below vss through the keepers' gates} 2850 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=Mf2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3080 -200 0 0 {name=l97 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 3120 -230 0 1 {name=l98 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3120 -170 0 1 {name=l99 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 3120 -200 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=Cl1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l101 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cl2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l103 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=Ct1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l105 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l106 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=Ct2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=l107 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=l108 sig_type=std_logic lab=tail}
+T {Cl1, Cl2: MIM 4 x 4 um (about 34 fF) on the latch nodes.
+Ct1, Ct2: MIM 1 x 1 um (about 2.6 fF) from each latch node to the tail.
+When clkc rises, the reset devices Mr1, Mr2 and Meq push their channel
+charge into ln and lp, about 80 mV above vdda at ff_hot with nothing added,
+and the output inverters' gates sit there. Cl takes the kick down at the
+cost of decision time; the tail falls by 0.5 to 1.2 V on the same edge and
+pulls ln and lp back down through Ct.} 1250 60 0 0 0.18 0.18 {}
