@@ -20,15 +20,15 @@ C {devices/opin.sym} -200 -260 0 0 {name=p4 lab=outp sim_pinnumber=4}
 C {devices/opin.sym} -200 -220 0 0 {name=p5 lab=outn sim_pinnumber=5}
 C {devices/iopin.sym} -200 -180 0 0 {name=p6 lab=vdda sim_pinnumber=6}
 C {devices/iopin.sym} -200 -140 0 0 {name=p7 lab=vss sim_pinnumber=7}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mr3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mr3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=clkc}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {Mr3, Mr4: reset of the integrating nodes,
-minimum 0.42/0.15: dp/dn reach 97.5 % of vdda
-about 3 ns into the 19 ns reset at ss_cold;
-small, for a small clock kick above vdda} -60 -520 0 0 0.18 0.18 {}
+T {Mr3, Mr4: reset of the integrating nodes, 1.5/0.15.
+A new sample moving the inputs pushes M1's and M2's
+channel charge into dp and dn; at 0.42 um the first
+sample after power-up kicked dp 58 mV above vdda} -60 -520 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=Mr1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l5 sig_type=std_logic lab=clkc}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l6 sig_type=std_logic lab=vdda}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l21 sig_type=std_logic lab=clkc}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l22 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l23 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l24 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mr4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mr4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l25 sig_type=std_logic lab=clkc}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l26 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l27 sig_type=std_logic lab=dn}
@@ -81,14 +81,14 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l33 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l34 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -200 0 0 {name=Cx1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -200 0 0 {name=Cx1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l37 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {Cx1, Cx2: MIM 3 x 3 um (about 20 fF) on
+T {Cx1, Cx2: MIM 6 x 6 um (about 75 fF) on
 each integrating node: a longer integration
-lowers the noise (0.5 mV design at ff_hot)
-and the clock kick on dp/dn} -60 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=Cx2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+lowers the noise (0.5 mV design at ff_hot),
+and the clock and input kicks on dp/dn} -60 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=Cx2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l39 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.45 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l50 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {Mt: tail switch 6/0.15, 2 fingers: sets the
-integration rate (decision 1.1 ns at ss_cold,
+integration rate (decision 2.4 ns at ss_cold,
 design 3 ns); minimum L for a sharp start} 670 150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=Mi1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l53 sig_type=std_logic lab=ln}
