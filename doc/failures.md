@@ -203,8 +203,8 @@ and Mi2p), against 1.98 V plus the reference's 25.6 mV.
 Cause: the latch nodes ln and lp, precharged to vdda, are kicked about 80 mV above it through the
 reset devices' gate-drain capacitance when clkc rises, for about 180 ps (the decision bench's
 node_peak_v saw the same); the output inverters' gates sit on those nodes.
-Fix: none yet. Capacitance on ln and lp would take the kick down at the cost of decision time, of
-which there is a factor of five to spare at ss_cold. It stands open under the stress row.
+Fix: a 4 x 4 um MIM from each latch node to vss and a 1 x 1 um MIM from each to the tail, whose
+fall on the same clkc edge pulls the nodes down (the entry on the latch-node kick below).
 
 ## Stress bench: the reference inverter missed the edges the cells see
 Seen: the first stress run read 2.017 V at the dac_sw input devices whose gates are the pair
@@ -251,3 +251,69 @@ Fix: Md at 0.84/8, which splits the remaining error between ss_cold and ff_hot: 
 sources of 9d7bcd9). On-resistance at ss_cold rose from 57.6 to 59.6 ohm, because the dummy's
 gate loads the boosted node, and the cell's worst device in the stress bench moved from 2.0022
 to 2.0019 V.
+
+## Comparator: the latch-node kick, three attempts
+Seen: the latch nodes ln and lp at 2.064 V for 180 ps at ff_hot, and the output inverters on them
+at 2.059 V in the converter's stress bench.
+Attempts: a MIM alone on each latch node brought the decision bench to 2.003 V (4 x 4 um) and
+1.997 V (5 x 5 um), but decision time at ss_cold rose to 2.07 and 2.66 ns and large inputs still
+read 2.001 V. A slower release of the reset (a local buffer with a weak pull-up, a long pfet, a
+transmission gate) left a weakly held node that was kicked to 2.03 to 2.59 V. Wider reset
+devices raise the kick (2.092 V at 1 um, 2.117 V at 2 um), and without the equaliser ln reached
+2.128 V at the start of reset.
+Cause: the reset devices and the equaliser push their channel charge onto ln and lp as clkc
+rises, and every weakly driven node in the cell is kicked the same way.
+Fix: a 4 x 4 um MIM from each latch node to vss and a 1 x 1 um MIM from each to the tail. The
+tail falls 0.5 to 1.2 V on the same edge and takes the nodes down with it, at much less cost in
+decision time than more capacitance to vss. ln and lp now peak at 1.992 V in the decision bench
+at ff_hot, and decision time at ss_cold is 2.43 ns.
+
+## Comparator: the held-low output pulled below vss
+Seen: with the latch-node kick mended, the keepers Mk read 2.026 V at small inputs and 2.036 V at
+large ones in a scratch bench driven as in the converter; wider keeper nfets, narrower set
+devices or 9 to 20 fF on the outputs left 2.002 to 2.025 V.
+Cause: the output that falls couples into the one held low through the keepers' gates just as
+the keeper holding it weakens.
+Fix: an nfet follower (1/0.15, drain on vdda, gate on sp or sn) pulls the output being set high
+while the set device pulls the other low; the set devices Ms at 1/0.15 and the keeper nfets at
+1/0.15.
+
+## Comparator: a new sample kicks the integrating nodes
+Seen: after the latch nodes were mended, the stress bench read 2.037 V at the reset device Mr3
+(Vgd), worst on the first sample after power-up; the landed cell read 2.035 V there as well.
+Cause: the input pair draws channel charge from dp and dn when the top plates jump at the start
+of a sample, while the 0.42 um reset device holds them. A capacitor from the tail to vss made it
+worse (2.044 to 2.049 V), and the reset devices at 2 um alone kicked sn to 2.007 V at the start
+of reset.
+Fix: Mr3 and Mr4 at 1.5/0.15 and the integrating MIMs at 6 x 6 um (about 75 fF). Every device of
+the comparator then read 1.9967 V or less in the stress bench (`signoff sim signoff/sar.toml
+stress --corner ff_hot` on the sources of 0edde79), noise fell to 0.25, 0.19 and 0.30 mV at tt,
+ss_cold and ff_hot, and offset sigma read 2.57 mV.
+
+## dac_sw: the b9 vcm switch's gate pulled below vss
+Seen: the stress bench read 2.031 V on the b9 cell, its gcb 37 to 50 mV below vss.
+Cause: about 0.8 ns after the return to vcm the sampling switch pulls the top plate by up to 0.9 V
+in 0.2 ns; the 2.4 pF b9 plate follows it by 0.74 V although Mc is on, and the charge reaches gcb
+through Mc's gate, held only by the nand's two series nfets (about 210 ohm). A wider nand
+pull-down moved the dip from 37 to 27 mV and kicked gh to 2.10 V through Mgn1; a four-input nor
+for y at minimum sizes let gh's edge lift the new ghb 45 mV over vddd; a gcb inverter with a
+narrow pfet let y's rise lift gcb 43 to 47 mV.
+Fix: gcb is driven by one inverter from y (nfet 0.4 a unit of scale, at least 1 um, pfet at least
+as wide), and the vrefh interlock the nand carried moves into y, a four-input nor with the
+inverted gh at the top of its stack and a 2 x 2 um MIM on that node. b9's worst device reads
+1.9999 V, and every dac_sw device not gated by a pair line 2.0021 V or less; Mc turns on 0.55 ns
+after its pair line at ff_hot (0.38 ns before) and 1.39 ns at ss_cold (0.94 ns), and dac_settle
+reads 0.0170 LSB at ss_cold (`signoff sim` on the sources of 8bf9a47).
+
+## Stress bench: one pair line's reference for twenty lines
+Seen: with the comparator and b9 mended, the dac_sw input devices read up to 2.0105 V, exactly
+the peak of their own pair lines, against a reference inverter on ph0 that read 2.0064 V.
+Cause: the logic's cells kick each pair line about 30 mV over vddd as vddd steps up with the
+clock; the lines' peaks differ with their driving cell and load (2.0045 V on ph0, which carries
+the reference, to 2.0105 V on ph7 in one run), and the reference on ph0 alone stood for the
+lowest. The bench's rails also peaked at 1.9805 V, 0.5 mV over the 1.98 V that no rail may pass.
+Fix: tools/stress.py writes a reference inverter on every pair line beside the clock's two, with
+their checks, so that each input device is judged against a kit gate on the edges it sees; the
+rails' sources stand 1 mV under 1.98 V. Inverters on smp and clkc were tried and not kept: the
+lines read 1.980 V, but the inverter on clkc kicked its own output to 2.024 V, an allowance that
+no device of the converter needs.
