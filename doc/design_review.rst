@@ -1,7 +1,7 @@
 Design review of pirouette-sar
 ==============================
 
-The findings of the design review of the plan (the project's architecture), R1 to R19, each with
+The findings of the design reviews of the plan (the project's architecture), R1 to R26, each with
 its failing case, its severity, the fix, the test or run that covers it, and its state. "Pending"
 means the part that shows it is not built yet; it stands in ``signoff/pending``.
 
@@ -67,20 +67,22 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        outrun the top plate.
      - The stress row of the project's configuration.
      - The stress bench (benches/stress.sp) read 2.426 V at the first bootstrap, its pull-down
-       devices left boosted over a falling bottom node. The reworked cell reads 2.002 V
-       worst in the converter (`signoff sim signoff/sar.toml stress --corner ff_hot` on the sources of 15832e2), within the limit; the row as a whole is missed on the
-       comparator and the largest dac_sw (R17) and stands in ``signoff/pending``.
+       devices left boosted over a falling bottom node. The reworked cell with its dummy back
+       reads 2.0043 V worst in the converter, against a reference of 2.0062 V, and the row is
+       met: 1.9795 V at ff_hot (`signoff sim signoff/sar.toml stress --corner ff_hot` on the
+       sources of 586fa7d).
    * - R6
      - The bootstrap's budget lines could not be met and did not guard SNDR.
      - serious
      - C_u = 2 × 2 µm; Ron ≤ 100 Ω at ss_cold; distortion ≤ −70 dBc at 0.98 MHz; settled DC
        error after 1.5 T ≤ 0.25 LSB.
-     - A bootstrap distortion bench at ss_cold and ff_hot (recorded); dc_linearity.
-     - C_u = 2 × 2 µm in the array (tests/test_cdac.py). bootstrap_ron reads 57.6 Ω at ss_cold.
-       bootstrap_settle is missed since the stress rework (0.334, 0.455 and 0.648 LSB at ss_cold,
-       tt and ff_hot, a 0.1 % gain in the held sample) and stands in ``signoff/pending``; the
-       turn-off holds within 47 ps over the input range. dc_linearity is met at every corner;
-       the distortion run is not made yet.
+     - Rows bootstrap_ron, bootstrap_settle and bootstrap_thd of the project's configuration;
+       dc_linearity.
+     - C_u = 2 × 2 µm in the array (tests/test_cdac.py). bootstrap_ron reads 59.6 Ω at ss_cold,
+       bootstrap_settle 0.023, 0.097 and 0.129 LSB at tt, ss_cold and ff_hot with the
+       feedthrough dummy back (R21), and bootstrap_thd −91.5, −93.8 and −83.3 dBc (R22), all on
+       the schematic (`signoff sim` on the sources of ee1971e). The crossings hold them too
+       (doc/runs.md).
    * - R7
      - supply_bounce read whole codes of a noiseless transient, so the mean shift could only
        read 0, 1 or 2 LSB.
@@ -105,11 +107,10 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - Measure one conversion at ss_cold; start decks from reset with .ic; keep the logic small
        (one accumulating adder); aim faults at the comparator benches.
      - The measured times in the landing notes and the CI log.
-     - The logic is one adder (rtl/sar_logic.sv), 233 cells, 2,958 transistors. The whole
-       converter costs 16.0 s a clock cycle at tt and 16.9 s at ss_cold (conversion bench, 52.3
-       cycles, three corners side by side on 8 cores), so one conversion takes about 210 to
-       220 s. The planted faults aim at comp_offset and dac_settle, benches of seconds to two
-       minutes.
+     - The logic forms the code from its stored pair states (rtl/sar_logic.sv), 190 cells,
+       2,425 transistors. The whole converter costs 7.8 s a clock cycle at tt and 8.5 s at
+       ss_cold with four or five simulations sharing the cores (README, Simulation cost). The
+       planted faults aim at comp_offset and dac_settle, benches of about a minute.
    * - R10
      - The top plate starts from the previous sample (0.3 to 1.5 V), not 0.9 V, when the
        bootstrapped switch turns on; a boost sized from 0.9 V overstresses the gate.
@@ -118,22 +119,24 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        the input between both extremes.
      - The stress row.
      - benches/stress.sp alternates the inputs between 0.3 and 1.5 V from a first sample at
-       1.5 V and judges every transistor of the three cells. Its first run read 2.426 V at the
-       bootstrap; the reworked cell reads at most 1.99 V in the converter. The row is missed
-       (see R17) and stands in ``signoff/pending``.
+       1.5 V (two conversions and the third sample, so each side steps both ways and every
+       plate returns from both references) and judges every transistor of the three cells. Its
+       first run read 2.426 V at the bootstrap; the row is now met at 1.9795 V.
    * - R11
      - The stress limit could not be met with vddd 50 mV above 1.98 V.
      - serious
      - No rail above 1.98 V at its peak in the stress bench (vdda 1.98 V, vddd 1.93 V ± 50 mV).
      - The stress row.
-     - The bench's rails peak at 1.9805 V, printed as rail_peak_v.
+     - The bench's rails peaked at 1.9805 V, current flowing back lifting each by 0.5 mV; the
+       sources now stand 1 mV under 1.98 V and the rails peak at 1.9795 V (rail_peak_v).
    * - R12
      - The stress bench left out the return of the pairs to vcm at cycle 0.
      - serious
      - The stress bench is the whole converter with the logic driving smp and the pairs.
      - The stress row.
-     - In place. The return to vcm kicked the dac_sw drivers' nodes up to 2.096 V; the reworked
-       driver holds them within 2.034 V, still above the limit at b9.
+     - In place. The return to vcm kicked the dac_sw drivers' nodes up to 2.096 V, and then
+       b9's vcm gate below vss (2.031 V); with gcb driven by one wide inverter every dac_sw
+       device not gated by a pair line reads at most 2.0000 V against the reference's 2.0062 V.
    * - R13
      - The first sample after power-up starts from 0 V, a 1.5 V step.
      - serious
@@ -147,10 +150,9 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - A bench whose cycles at the measured ss_cold rate exceed 20 minutes gets ``minutes`` of
        twice that.
      - The CI log of the landing with every bench in it.
-     - supply_bounce runs its quiet and bouncing halves side by side (118 cycles each, 21.4 s a
-       cycle at ss_cold on the loaded machine, 38 to 42 minutes) and gets ``minutes = 84``;
-       dc_linearity runs two simulations of three inputs side by side (52 cycles each, about 19
-       minutes) and needs none.
+     - supply_bounce runs its quiet and bouncing halves side by side (118 cycles each, 17 to
+       28 minutes at 8.5 to 14 s a cycle at ss_cold) and gets ``minutes = 56``; dc_linearity
+       runs two simulations of three inputs side by side (52 cycles each) and needs none.
    * - R15
      - The first landing carried none of the technique that sets the design apart.
      - medium
@@ -176,12 +178,11 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - The output latch is cross-coupled inverters set by nfets, with no series devices; the
        stress row judges devices against 1.98 V plus a reference inverter's printed overshoot.
      - Row comp_held_node (benches/comp_decision.sp, every corner); the stress row.
-     - comp_held_node reads 10 mV (no node held above vdda) at every corner on the schematic;
-       node_peak_v is 2.095 V at ff_hot, a 53 ps kick. The stress bench carries three reference
-       inverters (on the clock's edges on each rail, and on a pair line), the highest reading
-       2.006 V. The row is missed: the comparator's output inverters read 2.060 V, their gates on
-       latch nodes kicked about 80 mV above vdda as clkc rises, and the largest dac_sw 2.034 V
-       (doc/failures.md); it stands in ``signoff/pending``.
+     - comp_held_node reads 9.96 mV (no node held above vdda) at every corner on the schematic.
+       The stress bench carries a reference inverter on the clock's edges on each rail and one
+       on every pair line, written with the checks by tools/stress.py. The comparator's latch
+       nodes, kicked about 80 mV above vdda as clkc rises, now carry MIMs to vss and to the tail
+       (doc/failures.md); its worst device reads 1.9957 V, and the row is met at 1.9795 V.
    * - R18
      - supply_bounce is blind at mid-scale, where the vcm-return error does not show.
      - medium
@@ -198,6 +199,64 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        whole-converter benches).
      - tests/test_logic_tran.py at five crossings, ss 85 C 1.62 V among them; the half-step
        and tenth-reltol records.
-     - The logic's test passes at the five crossings. Half the step or a tenth of reltol moves
-       no edge by more than 25 ps and changes no code (logic alone, tt and ss 85 C). Each
-       whole-converter bench at half its step is recorded in doc/runs.md.
+     - The logic's test passes at the five crossings, with the leaner logic too. Half the step
+       or a tenth of reltol moves no edge by more than 25 ps and changes no code (logic alone,
+       tt and ss 85 C). Each whole-converter bench at half its step is recorded in doc/runs.md,
+       before and after the cells were mended.
+   * - R20
+     - CI outgrew its budget: 6,024 s on 8 cores, about 1,320 simulated cycles at 16 to 22 s.
+     - serious
+     - Profile a cycle and choose the levers: a leaner logic, fewer cycles where a bench does
+       not need them, the jobs and memory arithmetic, the test suite's placement.
+     - CI's wall time in the landing notes; the profile in the README; doc/runs.md.
+     - Done. CI took 3,062 s at a377b18 against 6,024 s before: a leaner logic (2,425
+       transistors, 7.8 s a cycle against 9.9 s at tt, 1.89 GB against 2.23 GB), five jobs at a
+       time, the stress bench cut to 41 cycles and started first of the project's rows, and the
+       logic's transistor runs beside the other tests (doc/runs.md).
+   * - R21
+     - The bootstrap's rework dropped its feedthrough dummy, and bootstrap_settle read 0.455 /
+       0.334 / 0.648 LSB.
+     - serious
+     - The dummy back, sized for the latched turn-off (0.84/8), and checked in the stress bench.
+     - bootstrap_settle at every corner; the stress row.
+     - Met: 0.023, 0.097 and 0.129 LSB at tt, ss_cold and ff_hot; 0.211 LSB at the worst
+       crossing (ss, 85 C, 1.62 V). The cell's worst device in the stress bench is 2.0043 V.
+   * - R22
+     - The bootstrap's distortion was budgeted but never measured.
+     - serious
+     - A bench of both switches on their arrays sampling a coherent −1 dBFS sine at 2 MS/s, the
+       held samples' THD from tools/spectrum.py, a row of at most −70 dBc at every corner.
+     - Row bootstrap_thd (benches/bootstrap_thd.sp); tests/test_spectrum.py and
+       tests/test_bootstrap_thd_bench.py.
+     - Met: −91.5, −93.8 and −83.3 dBc at tt, ss_cold and ff_hot (31/64 of 2 MS/s, 0.969 MHz,
+       64 samples, harmonics 2 to 9). The model will take its distortion from it.
+   * - R23
+     - The CI budget was set for the next landing, not the finished project.
+     - serious
+     - CI within 60 minutes before model_match's staircase is added.
+     - CI's wall time and the cycle profile in the landing notes and doc/runs.md.
+     - Met for this landing: 51 minutes with every row, corner and settled tolerance kept,
+       leaving about 24 minutes of the 75 for model_match's staircase and the model's benches.
+   * - R24
+     - The model cannot know the top-plate load outside the array, and block benches would
+       count the route twice once the extracted array goes in.
+     - serious
+     - A block bench prints the top plate's step for the w9 move; the drawn array's loads leave
+       the top netlist and every block bench together.
+     - model_match at every corner.
+     - Pending: the drawn array and the model are not built.
+   * - R25
+     - The planted layout fault slips past LVS's merging of parallel units and past
+       cdac_linearity.
+     - serious
+     - A row of the array's own configuration holds each bottom-plate net's extracted
+       capacitance to its weight within a quarter of a unit; a slip aimed at cdac_linearity must
+       read well past 2 LSB.
+     - The two layout rows and the fault caught in CI.
+     - Pending: the array is not drawn (cdac_layout and fault_layout in ``signoff/pending``).
+   * - R26
+     - The example fault for a model figure fails no model row.
+     - medium
+     - The fault adds about 0.85 mV rms to one term of the model and is entered against sndr.
+     - The fault caught in CI.
+     - Pending: the model is not built (fault_model in ``signoff/pending``).

@@ -147,8 +147,7 @@ def voltage(node: str) -> str:
 
 
 def reference_block(refs) -> list[str]:
-    """The reference inverters, each loaded like an output of the converter, and their
-    nodes to save."""
+    """The reference inverters, each loaded like an output of the converter."""
     lines = ["* reference inverters of the kit's cells"]
     for name, node, rail in refs:
         lines.append(f"x{name} {node} vss vss {rail} {rail} {name} {REFERENCE_CELL}")

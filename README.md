@@ -6,11 +6,10 @@ logic), product IP for the analog subsystem of a microcontroller platform. It is
 non-binary weights chosen by a search that maximises the worst-bit error tolerance under the
 array's layout rules; the logic forms the output code as the sum of the weights.
 
-Status: every transistor row of the whole converter has its bench. Every block is a first-cut
-schematic, the logic runs as the kit's transistor cells, and the converter meets function,
-dc_linearity, supply_bounce and power on the schematic. The stress row and the bootstrap's settled
-error are missed, the drawn array, the model and the flow come next, and every row that they show
-stands in `signoff/pending`.
+Status: every transistor row of the whole converter has its bench and is met on the schematic at
+every corner it names, with the logic as the kit's transistor cells, and each block meets its own
+rows at six crossings of the specification's ranges beyond the three corners. The drawn array,
+the model and the flow come next, and every row that they show stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -32,10 +31,10 @@ clocks of 26 MHz: two sampling, eleven decisions.
 |---|---|---|
 | weights | tools/weights.py writes rtl/weights.svh and spice/weights.spice | built |
 | cdac (one side) | xschem/cdac.sch, typed out by tools/cdac_netlist.py | built (schematic) |
-| comparator | xschem/comparator.sch: StrongARM latch, set-reset keeper latch | built (schematic) |
+| comparator | xschem/comparator.sch: StrongARM latch with MIM-held latch nodes, set-reset keeper latch | built (schematic) |
 | sar_logic | rtl/sar_logic.sv, synthesised to sky130_fd_sc_hd transistor cells | built |
-| bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, turn-off referred to the boot capacitor's bottom node, clock buffers on vddd | built (schematic) |
-| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver with held nodes, lvt pfet vcm switch | built (schematic) |
+| bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, turn-off referred to the boot capacitor's bottom node, feedthrough dummy, clock buffers on vddd | built (schematic) |
+| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver with held nodes, lvt pfet vcm switch whose gate is held by one wide inverter | built (schematic) |
 | sar_adc (top) | spice/sar_adc.spice, hand-written, with estimated wire loads | built |
 
 The bottom-plate switches take a width parameter `scale`: 1 for b0 to b4, then 2, 4, 8, 16 and 32
@@ -61,53 +60,53 @@ leave every column MSB the same redundancy, the lowest column MSB's weight: 3 un
 step of 1.2 V / 515 = 2.33 mV differential). One step of dout is never coarser than the
 specification's 2.344 mV.
 
-## Results so far
+## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. No figure here comes from an extracted layout or from the model yet. Commands
-run from the repository's root after `make`; `signoff sim` runs are named by the commit whose
-sources they simulated. The bootstrap and the dac_sw driver were reworked for device stress in
-b6def6b and 15832e2, and the whole-converter rows marked "before the rework" have not been rerun
-on them here (CI reruns every row).
+Every figure below comes from the schematic, with the logic as the kit's transistor cells. None
+comes from an extracted layout or from the model yet. Unless a row says otherwise, the run is CI
+(`.ci/run` on a fresh clone with an empty HOME) at a377b18; the recorded runs outside CI are in
+doc/runs.md.
 
-| row | limit (design) | figure | corner | source and run |
+| row | limit (design) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function | ≤ 2 LSB | 0.331 / 0.506 / 0.006 LSB | tt / ss_cold / ff_hot | schematic, whole converter with the logic as the kit's cells, `signoff sim signoff/sar.toml conversion --corner C`, CI at 29cd757 (before the rework) |
-| function, reworked cells | ≤ 2 LSB | 0.494 LSB, codes 96, 583, 933 | tt | schematic, the same bench on the sources of 15832e2 |
-| dc_linearity | ≤ 2 LSB | 0.429 / 0.371 / 0.314 LSB | tt / ss_cold / ff_hot | schematic with the array as drawn in the schematic (the row asks for the extracted array, not drawn yet), `signoff sim signoff/sar.toml dc_linearity --corner C` at 457a183 (before the rework); codes 44, 232, 420, 609, 797, 985 at ss_cold |
-| supply_bounce | ≤ 1 LSB | 0 / 0.125 LSB | tt / ss_cold | schematic, `signoff sim ... supply_bounce` at 457a183 (tt) and 2510b7a (ss_cold, doc/runs.md), before the rework |
-| power | ≤ 400 µW (300) | 80.5 µW: vdda 9.5, vddd 65.1, vrefh 7.4, vrefl −1.5, vcm 0.1 | tt | schematic, `signoff run` in CI at 3968a2f (with the rework; 70.5 µW before it, at 457a183) |
-| stress (own row) | ≤ 1.98 V | 2.033 V, missed: the comparator's output inverters 2.059 V, the b9 dac_sw 2.031 V, the bootstrap 2.002 V, against 1.98 V plus the reference's 25.6 mV | ff_hot | schematic, `signoff sim signoff/sar.toml stress --corner ff_hot` on the sources of 15832e2 |
-| bootstrap_ron (own row) | ≤ 100 Ω (70) | 57.6 Ω | ss_cold | schematic, `signoff sim signoff/sar.toml bootstrap --corner ss_cold` on the sources of 15832e2 |
-| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.334 / 0.455 / 0.648 LSB, missed | ss_cold / tt / ff_hot | schematic, the same bench at each corner: a linear gain of about 0.1 % in the held sample |
-| bootstrap turn-off spread (record) | — | 42 / 40 / 47 ps over 0.3 to 1.5 V | ss_cold / tt / ff_hot | schematic, a scratch deck of the cell on its array (not a bench) |
-| dac_settle (own row) | ≤ 0.5 LSB | 0.0180 LSB | ss_cold, vddd 1.57 V | schematic, `signoff sim signoff/sar.toml dac_settle --corner ss_cold` at b6def6b |
-| dac_vcm (own row) | ≤ 0.5 mV | 7.3e-6 mV | ss_cold, vddd 1.57 V | schematic, the same run |
-| comp_decision | ≤ 5 ns (3 ns) | 1.02 ns | ss_cold | schematic, `signoff sim signoff/sar.toml comp_decision --corner ss_cold` |
-| comp_decision (record) | — | 0.72 ns / 0.56 ns | tt / ff_hot | schematic, the same with `--corner tt` / `ff_hot` |
-| comp_held_node (own row) | ≥ 0 mV | 10 mV at every corner | all three | schematic, the decision bench: 10 mV less the most that any node of the cell stands above vdda at the end of a half-cycle |
-| comparator node peak (record) | — | 2.095 V (dp, dn, for 53 ps) | ff_hot | schematic, the decision bench's node_peak_v |
-| comp_noise | ≤ 0.8 mV rms (0.5) | 0.37 / 0.27 / 0.46 mV | tt / ss_cold / ff_hot | schematic, an estimate from .noise on the linearised integration phase, `signoff sim signoff/sar.toml comp_noise --corner C` |
-| comp_offset, σ of 30 samples | ≤ 5 mV (3; stretch row 3) | 2.60 mV | tt | schematic mismatch, `signoff sim signoff/sar.toml comp_offset --corner tt` |
-| comparator input capacitance | ≤ 50 fF | 36 fF (clkc high), 12 fF (reset) | ff_hot | schematic, an AC run at 10 MHz in a scratch deck (not a bench) |
-| logic and clock power | ≤ 150 µW | 50.5 µW (37.4 µW at ss, −40 C, 1.62 V) | tt | the kit's transistor cells, `ngspice -b tests/cases/sar_logic_tt.sp` (and `_ss.sp`), at the earlier default tolerances |
-| weights k_min | (maximised) | 0.0203 | — | tools/weights.py |
-| array unit C_u | ≈ 9.2 fF at tt | 9.245 fF per unit, 2.367 pF on b9 | tt | schematic, tests/test_cdac.py (ngspice AC) |
+| function_tt, function (mid_err) | ≤ 2 LSB | 0.331 | 0.506 | 0.006 |
+| conversion codes (−0.8, +0.13, +0.8 of full scale) | | 95, 583, 934 | 96, 582, 933 | 93, 583, 936 |
+| dc_linearity (inl) | ≤ 2 LSB | 0.429 | 0.371 | 0.314 |
+| dc_linearity codes (−0.9 … +0.9) | | 43, 231, 420, 609, 798, 986 | 44, 232, 420, 609, 797, 985 | 41, 230, 420, 609, 799, 988 |
+| supply_bounce (shift of the mean) | ≤ 1 LSB | 0 | 0 | 0 |
+| power | ≤ 400 µW (300) | 85.8 µW | | |
+| stress (own row) | ≤ 1.98 V | | | 1.9795 V |
+| comp_decision | ≤ 5 ns (3) | | 2.43 ns | |
+| comp_noise (estimate from .noise) | ≤ 0.8 mV rms (0.5) | 0.25 | 0.19 | 0.30 |
+| comp_offset, σ of 30 samples (stretch 3 mV) | ≤ 5 mV (3) | 2.57 mV | | |
+| comp_held_node (own row) | ≥ 0 mV | 9.96 | 9.96 | 9.96 |
+| bootstrap_ron (own row) | ≤ 100 Ω (70) | | 59.6 Ω | |
+| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.023 | 0.097 | 0.129 |
+| bootstrap_thd (own row) | ≤ −70 dBc | −91.5 | −93.8 | −83.3 |
+| dac_settle (own row) | ≤ 0.5 LSB | | 0.0170 | |
+| dac_vcm (own row) | ≤ 0.5 mV | | 7.3e-6 | |
+
+Power by pin at tt: vdda 20.9, vddd 59.0, vrefh 7.4, vrefl −1.6 (that pin takes charge back) and
+vcm 0.1 µW. The comparator's new latch-node and integrating MIMs raised vdda from 9.5 µW, and
+the leaner logic took about 10 µW off vddd. The stress figure is the worst device less the
+overshoot of the kit's reference inverters on the clock and on every pair line: the worst devices
+are the dac_sw input devices gated by the pair line ph8, which peaks 26.6 mV over the 1.9795 V
+rail, as the reference on that line does. The comparator's worst device reads 1.9957 V, the
+bootstrap's 2.0043 V and every dac_sw device not gated by a pair line at most 2.0000 V against the
+reference's 2.0062 V. bootstrap_thd samples a coherent sine at 31/64 of 2 MS/s (0.969 MHz),
+−1 dBFS, 64 held samples, harmonics 2 to 9 (tools/spectrum.py).
 
 The conversion codes show a gain of about 1.018 against the ideal line, the top-plate parasitic
 of the switches, the comparator and the estimated routes; the best-fit line of dc_linearity takes
-it out. The recorded runs outside CI (doc/runs.md) hold the forced-offset run at the slow, low-MIM
-crossing, the half-width vcm switches (a miss), the stepped inputs near 0.605 V and each
-whole-converter bench at half its time step.
+it out.
 
-Not met, or not built yet (every such row stands in `signoff/pending`): the stress row, the
-bootstrap's settled error, the model's rows (sndr, model_match), the logic's bench and flow rows,
-the drawn array, the model and the datasheet.
+Not met, or not built yet (every such row stands in `signoff/pending`): the model's rows (sndr,
+model_match), the logic's bench and flow rows, the drawn array, the model and the datasheet.
 
-Three planted faults in signoff/sar.toml must each fail a row or a test: the comparator's input
-pair at the default length (comp_offset), the vcm switches at a quarter of their width
-(dac_settle, 18.3 LSB in a scratch run of the patched copy at ss_cold, before the driver rework)
-and a reversed pair order in the logic (its Icarus test).
+Three planted faults in signoff/sar.toml must each fail a row or a test, and CI shows each caught:
+the comparator's input pair at the default length (comp_offset, 5.56 mV against 5, a thin margin
+that the mended comparator left as it was), the vcm switches at a quarter of their width
+(dac_settle, 20.2 LSB) and a reversed pair order in the logic (its Icarus test).
 
 ## Simulation cost
 
@@ -128,22 +127,24 @@ sharing the cores):
 | 190 cells (the design) | about 2,950 | 7.8 s | 15,716 | 5,474 / 1,180 | 5.0 | 71 % | 14 % | 1.89 GB |
 
 Memory grows by about 0.63 MB a transistor, because each instance of the kit's transistors
-carries its own copy of the kit's binned models; a run with 1,000 transistors and nothing else
-holds 676 MB, one with 1,000 MIM units 28 MB. The logic is 82 % of the transistors, so it sets
+carries its own copy of the kit's binned models; in scratch decks 1,000 transistors and nothing
+else held 676 MB, and 1,000 MIM units 28 MB. The logic is 82 % of the transistors, so it sets
 both the time and the memory of a cycle.
 
-| bench | simulations | clock cycles each | corners | time a cycle |
+| bench | simulations | clock cycles each | corners | minutes a simulation in CI (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
-| supply_bounce | 2 side by side | 117.5 | 3 | |
-| dc_linearity | 2 side by side | 52.3 | 3 | |
-| conversion | 1 | 52.3 | 3 | 8.5 s at ss_cold |
-| power | 1 | 79 | tt | 8.2 s (the deck cut to 65 cycles) |
-| stress | 1 | 41 | ff_hot | 8.3 s |
-| bootstrap_thd | 1 | 64 samples of the cells alone | 3 | 1.1 minutes a run at ss_cold |
+| supply_bounce | 2 side by side | 117.5 | 3 | 25.8 / 27.6 / 26.5 |
+| dc_linearity | 2 side by side | 52.3 | 3 | 10.9 / 13.0 / 11.7 |
+| conversion | 1 | 52.3 | 3 | 9.2 / 9.3 / 8.8 |
+| power | 1 | 79 | tt | 17.2 |
+| stress | 1 | 41 | ff_hot | 6.8 |
+| bootstrap_thd | 1 | 64 samples of the cells alone | 3 | about 1 |
 
-The times a cycle were measured with four or five simulations sharing the 8 cores, on the
-sources of db60d20 (conversion, power) and a4a05bc (stress). `make signoff` runs five jobs at a
-time, at most ten whole-converter simulations of 1.9 GB.
+The minutes are ngspice's elapsed time in CI at a377b18, with up to ten whole-converter
+simulations sharing the 8 cores (10 to 14 s a cycle). `make signoff` runs five jobs at a time,
+at most ten simulations of 1.9 GB; CI's memory peaked at 19.8 GB in use. The whole `.ci/run`
+took 3,062 s: 520 s of tests (the logic's five transistor runs beside the rest), 2,254 s of rows
+and 281 s of planted faults. The landing before took 6,024 s (doc/runs.md).
 
 ## Set-up and use
 
@@ -158,12 +159,13 @@ read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and the sign-off
 OPEN` means that everything that failed stands in `signoff/pending`.
 
 Other targets: `make weights` (reruns the search and retypes the array), `make schematics`,
-`make logic`, and `make -j4 runs` for the recorded runs outside CI (doc/runs.md).
+`make logic`, and `make -j4 runs` for the recorded runs outside CI (doc/runs.md), among them
+`make -j2 crossings` and `make run-mismatch`.
 
 ## Files
 
 xschem/ (leaf cells and xschemrc), spice/ (top level and the weights include), rtl/ (logic and the
 weights include), benches/ (ngspice decks and the two benches run as simulations side by side),
-tools/ (weights, array generator, measurements, stress checks), signoff/ (sar.toml, the locked
+tools/ (weights, array generator, measurements, spectrum, stress checks), signoff/ (sar.toml, the locked
 limits' copy, pending), runs/ (the recorded runs' configuration and patches), tests/ (cases/,
 fixtures/, faults/), doc/ (failures.md, design_review.rst, runs.md).

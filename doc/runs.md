@@ -4,8 +4,10 @@ Runs outside CI, each made by a make target of mk/runs.mk on a patched copy of o
 (runs/variant.sh) and simulated with `signoff sim runs/recorded.toml BENCH --corner C`. Every
 figure here comes from the schematic, with the logic as the kit's transistor cells. None comes
 from the model or an extracted layout. The logs are under build/runs/NAME, which is not
-committed. Every run here was made before the stress rework of the dac_sw driver (b6def6b) and
-the bootstrap (15832e2) and has not been repeated on them.
+committed. The forced-offset, half-width and stepped-input runs were made before the stress
+rework of the dac_sw driver (b6def6b) and the bootstrap (15832e2) and have not been repeated on
+them; the crossings, the mismatch draws and the second half-step record were made on the
+mended cells.
 
 ## Window at the slow, low-MIM crossing with a forced offset
 
@@ -71,3 +73,92 @@ whole-converter deck, nothing else changed) and runs each top-level bench once.
 No code changed at half the step in any of the five benches; power moved by 0.13 % and the
 stress figure by 1.8 mV. The benches measure no edge time, so the 50 ps test on edges has
 nothing to read here.
+
+## Crossings of the specification's ranges
+
+`make -j2 crossings` runs each block's shortest bench at six crossings beyond the three corners
+(runs/recorded.toml): the bootstrap on its array (benches/bootstrap.sp, on 12a9ff7), the two
+arrays' bottom-plate switches (benches/dac_settle.sp, on e648d98) and the comparator's decision
+bench (benches/comp_decision.sp, on 586fa7d). dac_settle takes vddd 50 mV under the crossing's
+supply, as it does at ss_cold.
+
+| crossing | process | temp | supply | R and MIM | bootstrap_ron | bootstrap_settle | dac_settle | dac_vcm | comp decision | held margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss | -40 C | 1.98 V | high | 45.8 ohm | 0.033 LSB | 0.0085 LSB | 7.4e-6 mV | 2.31 ns | 9.98 mV |
+| ss_hot_low | ss | 85 C | 1.62 V | high | 84.1 ohm | 0.211 LSB | 0.0010 LSB | 3.2e-4 mV | 2.24 ns | 9.92 mV |
+| ff_hot_low | ff | 85 C | 1.62 V | low | 68.0 ohm | 0.047 LSB | 0.0007 LSB | 7.0e-3 mV | 1.35 ns | 9.96 mV |
+| ff_cold_low | ff | -40 C | 1.62 V | low | 37.9 ohm | 0.135 LSB | 0.0011 LSB | 3.8e-6 mV | 1.40 ns | 9.97 mV |
+| ss_lowcap | ss | -40 C | 1.62 V | low | 62.5 ohm | 0.027 LSB | 0.0008 LSB | 7.5e-6 mV | 1.98 ns | 9.97 mV |
+| ff_highcap | ff | 85 C | 1.98 V | high | 56.4 ohm | 0.074 LSB | 0.0007 LSB | 9.2e-6 mV | 1.63 ns | 9.95 mV |
+
+Every block meets its rows at every crossing (bootstrap_ron 100 ohm, bootstrap_settle 0.25 LSB,
+dac_settle 0.5 LSB, dac_vcm 0.5 mV, decision time 5 ns, held margin at least 0). The closest is
+the bootstrap's settled error at slow transistors, 85 C and 1.62 V, 0.211 LSB, where its
+on-resistance is also highest. No block stopped working, so no crossing became a row. The
+comparator's noise and offset and the bootstrap's distortion were not run at the crossings.
+
+## The whole converter with a mismatch draw
+
+`make run-mismatch` on 586fa7d runs dc_linearity at tt with two fixed-seed mismatch draws of
+every transistor and MIM unit (`--samples 2`: seeds 1 and 2), beside the nominal netlist. Both
+simulations of a draw carry the same seed, so they share one draw.
+
+| netlist | -0.90 | -0.54 | -0.18 | +0.18 | +0.54 | +0.90 | inl_lsb |
+|---|---|---|---|---|---|---|---|
+| nominal | 43 | 231 | 420 | 609 | 798 | 986 | 0.429 |
+| draw 1 | 43 | 231 | 420 | 609 | 798 | 986 | 0.429 |
+| draw 2 | 42 | 231 | 419 | 608 | 797 | 986 | 0.448 |
+
+The second draw moves four of the six codes down by one, an offset of about one LSB (2.3 mV,
+inside the comparator's 2.57 mV sigma), and the array's mismatch leaves the best-fit error under
+0.45 LSB against the row's 2 LSB. Two draws show offsets and array errors together once; they are
+not a yield figure.
+
+## Half the time step, on the mended cells
+
+`make -j5 run-half-step` on 33d09b1 (the leaner logic, the bootstrap with its dummy, the mended
+comparator and dac_sw; the same circuits as CI at a377b18, whose figures stand in the 0.5 ns
+column).
+
+| bench, corner | 0.5 ns (CI at a377b18) | 0.25 ns | accepted points at 0.25 ns |
+|---|---|---|---|
+| conversion, ss_cold | codes 96, 582, 933; mid_err 0.506 LSB | codes 96, 582, 933; mid_err 0.506 LSB | 13,617 |
+| dc_linearity, ss_cold | codes 44, 232, 420, 609, 797, 985; inl 0.371 LSB | the same codes; inl 0.371 LSB | 13,570 and 13,637 |
+| supply_bounce, ss_cold | quiet 959 ×5, 960 ×3; bouncing 959 ×5, 960 ×3; shift 0 | the same codes; shift 0 | 30,951 and 30,867 |
+| power, tt | 85.785 µW | 85.935 µW | 20,898 |
+| stress, ff_hot | stress_v 1.9795 V, reference 2.0062 V | stress_v 1.9795 V, reference 2.0061 V | 10,797 |
+
+No code changed at half the step, power moved by 0.17 % and the stress figure not at all.
+
+## CI's wall time
+
+A clean clone's `.ci/run` with an empty HOME on the 8-core machine, before and after the levers
+of this landing.
+
+| | before (3968a2f) | after (a377b18) |
+|---|---|---|
+| wall time | 6,024 s | 3,062 s |
+| tests | 754 s | 520 s |
+| rows (`signoff run`, spec) | about 4,070 s | 2,254 s |
+| planted faults | | 281 s |
+| jobs at a time | 4 | 5 |
+| whole-converter cycles | about 1,320 | about 1,296 |
+
+The levers, each measured on its own first:
+- The logic forms the code from its stored pair states, so its accumulator's ten flip-flops and
+  adder go: 233 to 190 cells, about 3,490 to 2,950 transistors in the converter, 9.9 to 7.8 s a
+  cycle and 2.23 to 1.89 GB a simulation in the profile of 30 cycles at tt (README).
+- With 1.9 GB a simulation, five jobs run at a time, at most ten simulations; memory in use
+  peaked at 19.8 GB.
+- The stress bench runs two conversions and the third sample (41 cycles, not 67), which still
+  steps each side both ways between 0.3 and 1.5 V and returns every plate from both references;
+  its row is listed first of the project's own, so it starts before the short block benches.
+- The logic's five transistor runs start as soon as pytest has collected them and run beside
+  the other tests.
+Tried and not kept: the power bench measured from the first conversion (66 cycles, not 79) read
+vcm at −4.0 µW, the top plates' first charge from 0 V through the arrays, so it keeps its four
+conversions after the first. ngspice's device bypass (`.option bypass=1`) took 13 % off the
+analysis of the 30-cycle profile but moved the comparator's output latch at power-up, a change
+of a settled record that its time did not justify. The solver settings are those of R19's
+record, unchanged.
+
