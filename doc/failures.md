@@ -317,3 +317,17 @@ their checks, so that each input device is judged against a kit gate on the edge
 rails' sources stand 1 mV under 1.98 V. Inverters on smp and clkc were tried and not kept: the
 lines read 1.980 V, but the inverter on clkc kicked its own output to 2.024 V, an allowance that
 no device of the converter needs.
+
+## bootstrap_thd: a record rounded to six or seven digits
+Seen: the distortion bench's first records held the plates' voltages to six digits (echo) or
+seven (meas), a floor near −90 dBc, and `wrdata` of the 64 held samples wrote nothing.
+Cause: echo and meas round their results, and wrdata writes a vector against the plot's time
+scale, which the samples' vector does not match.
+Fix: the deck measures the difference topp − topn directly, collects it in a vector and writes
+it with `setscale index` first, nine digits a sample.
+
+## Recorded runs: the half-step patch no longer applied
+Seen: `make run-half-step` stopped at once, its patch rejected by the trimmed stress bench.
+Cause: the patch carries the decks' context, and the stress bench changed under it.
+Fix: the patch typed out again from the decks, and a test that every patch of runs/ applies to
+the tree as it is, without offset or fuzz.
