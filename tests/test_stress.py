@@ -301,12 +301,21 @@ def test_figures_known_answer(tmp_path):
 
 
 def test_device_judged_against_its_own_lines(tmp_path):
-    # 1.99 V at the bootstrap would pass with ph8's 26 mV, and fails with smp's 4 mV
-    lines = [l.replace("xmtop gd 1.9953", "xmtop gd 1.9900") for l in BODY]
+    # every other cell under 1.98 V; 1.99 V at the bootstrap fails with smp's 4 mV, and would
+    # pass with ph8's 26 mV
+    under = {"xmtop gd 1.9953": "xmtop gd 1.9900", "xswp8.xmh gd 2.0100": "xswp8.xmh gd 2.0000",
+             "xswp1.xmh gd 1.9900": "xswp1.xmh gd 1.9700", "xmr3 ds 1.9950": "xmr3 ds 1.9700"}
+    lines = []
+    for line in BODY:
+        for old, new in under.items():
+            line = line.replace(old, new)
+        lines.append(line)
     f = figures_of(tmp_path, ended(lines))
     assert f.cells["bootstrap"].stress == pytest.approx(1.986)
+    assert f.worst.cell == "bootstrap"
     assert f.stress > 1.98
-    assert 1.99 - 0.026 < 1.98
+    lent = [l.replace("bootstrap xadc.smp clk", "bootstrap xadc.smp xadc.ph8 clk") for l in lines]
+    assert figures_of(tmp_path, ended(lent)).stress < 1.98
 
 
 def test_each_instance_has_its_own_allowance(tmp_path):
