@@ -5,10 +5,15 @@ HALF_STEP_RUNS := $(foreach b,$(HALF_STEP),run-half-step-$(firstword $(subst :, 
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_low ss_lowcap ff_highcap
 CROSSING_BENCHES := bootstrap dac_settle comp_decision
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),run-cross-$(b)-$(c)))
+RAILS_APART := ss_cold_vdda_high ss_cold_vddd_high ff_hot_vdda_high ff_hot_vddd_high
+RAILS_APART_BENCHES := comp_decision comp_noise comp_offset bootstrap
+RAILS_APART_RUNS := $(foreach c,$(RAILS_APART),$(foreach b,$(RAILS_APART_BENCHES),run-apart-$(b)-$(c)))
+SLOW_HOT_RUNS := run-slow-hot-bootstrap run-slow-hot-bootstrap_thd
 .PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS) crossings $(CROSSING_RUNS) run-mismatch
+.PHONY: rails-apart $(RAILS_APART_RUNS) run-slow-hot $(SLOW_HOT_RUNS)
 RUN := runs/variant.sh
 
-runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch
+runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch rails-apart run-slow-hot
 
 run-steps: all
 	$(RUN) steps steps ss_cold
@@ -33,3 +38,17 @@ $(CROSSING_RUNS): run-cross-%: all
 # dc_linearity at tt with two fixed-seed mismatch draws of every transistor and MIM unit
 run-mismatch: all
 	SIM_ARGS="--samples 2" $(RUN) mismatch dc_linearity tt
+
+# the comparator's three benches and the bootstrap with vdda and vddd at opposite ends
+# each run takes one core, so make's -j counts simulations; comp_offset draws the row's 30 samples
+rails-apart: $(RAILS_APART_RUNS)
+
+$(RAILS_APART_RUNS): run-apart-%: all
+	SIM_ARGS="-j 1 $(if $(filter comp_offset,$(word 1,$(subst -, ,$*))),--samples 30)" \
+	  $(RUN) apart_$* $(word 1,$(subst -, ,$*)) $(word 2,$(subst -, ,$*))
+
+# the bootstrap's benches at slow transistors, 85 C and 1.62 V, where the switch is slowest
+run-slow-hot: $(SLOW_HOT_RUNS)
+
+$(SLOW_HOT_RUNS): run-slow-hot-%: all
+	SIM_ARGS="-j 1" $(RUN) slow_hot_$* $* ss_hot_low
