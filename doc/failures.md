@@ -331,3 +331,18 @@ Seen: `make run-half-step` stopped at once, its patch rejected by the trimmed st
 Cause: the patch carries the decks' context, and the stress bench changed under it.
 Fix: the patch typed out again from the decks, and a test that every patch of runs/ applies to
 the tree as it is, without offset or fuzz.
+
+## Bootstrap: a gain of the held sample with vddd above vdda
+Seen: `make rails-apart` read bootstrap_settle at 0.254 LSB (ss, -40 C) and 0.274 LSB (ff, 85 C)
+with vdda at 1.62 V and vddd at 1.98 V, against 0.25 (doc/runs.md). The error grows with the
+input and the held difference is larger than the input, about 0.05 % at ±1.08 V.
+Cause: not traced. It comes with vddd above vdda, not with the level of either rail, since the
+reverse split reads 0.055 and 0.049 LSB and both rails at 1.98 V 0.033 LSB.
+Fix: none yet. The runs stand as misses.
+
+## comp_offset: a bisection step left the comparator unresolved
+Seen: at ss, -40 C, vdda 1.62 V and vddd 1.98 V, sample 20 of comp_offset stopped at its
+thirteenth step with both outputs low at the 27 ns read, so the row was not measured there.
+Cause: the step at −3.066 mV lay within about 1 µV of the sample's trip point, where the latch
+nodes stayed near 0.65 V for the 16.7 ns of evaluation before the read.
+Fix: none yet. The run stands as a miss.

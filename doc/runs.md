@@ -95,7 +95,68 @@ Every block meets its rows at every crossing (bootstrap_ron 100 ohm, bootstrap_s
 dac_settle 0.5 LSB, dac_vcm 0.5 mV, decision time 5 ns, held margin at least 0). The closest is
 the bootstrap's settled error at slow transistors, 85 C and 1.62 V, 0.211 LSB, where its
 on-resistance is also highest. No block stopped working, so no crossing became a row. The
-comparator's noise and offset and the bootstrap's distortion were not run at the crossings.
+comparator's noise and offset were not run at these six crossings, and the bootstrap's distortion
+only at ss_hot_low (below).
+
+## The rails apart
+
+`make -j3 -k rails-apart run-slow-hot` on bf5ebbb runs the comparator's three benches and the
+bootstrap on its array, all schematics, at four corners with vdda and vddd at opposite ends of the range
+(runs/recorded.toml), one core a simulation. comp_offset draws 30 fixed-seed mismatch samples
+(`--samples 30`, seeds 1 to 30), as the locked row does at tt. In each of these benches the
+comparator's clkc comes from a kit clock buffer on vddd driven by a vddd-level pulse, and the
+bootstrap's clock from kit buffers on vddd into the cell's clock logic, which is on vddd too.
+The comparator and the bootstrap's core (Mchg, Mgc, Mgpu and the boot capacitor) are on vdda, and
+the comparator's outputs load flip-flops on vddd.
+
+| corner | process | temp | vdda | vddd | R and MIM | comp decision | held margin | comp noise | offset sigma (mean) of 30 | bootstrap_ron | bootstrap_settle |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_vdda_high | ss | -40 C | 1.98 V | 1.62 V | high | 2.42 ns | 9.975 mV | 0.186 mV | 2.50 mV (−0.16 mV) | 52.0 ohm | 0.055 LSB |
+| ss_cold_vddd_high | ss | -40 C | 1.62 V | 1.98 V | high | 2.33 ns | 9.965 mV | 0.191 mV | not measured | 57.6 ohm | 0.254 LSB, missed |
+| ff_hot_vdda_high | ff | 85 C | 1.98 V | 1.62 V | low | 1.37 ns | 9.964 mV | 0.299 mV | 2.63 mV (−0.13 mV) | 63.3 ohm | 0.049 LSB |
+| ff_hot_vddd_high | ff | 85 C | 1.62 V | 1.98 V | low | 1.30 ns | 9.958 mV | 0.313 mV | 2.68 mV (−0.08 mV) | 67.4 ohm | 0.274 LSB, missed |
+| limit | | | | | | 5 ns | 0 | 0.8 mV rms | 5 mV | 100 ohm | 0.25 LSB |
+
+The comparator meets its decision, held-node and noise rows at all four corners and its offset
+row at three. The bootstrap meets its on-resistance row at all four and misses its settled-error
+row at both corners with vddd above vdda. Neither miss is mended here.
+
+bootstrap_settle reads 0.254 LSB at ss_cold_vddd_high and 0.274 LSB at ff_hot_vddd_high. The error
+grows with the input (under 0.01 LSB at 0 V, 0.09 to 0.14 LSB at ±0.54 V, 0.24 to 0.27 LSB at
+±1.08 V) and reads the same after an empty plate and after the opposite sample, so it is a gain
+of the held sample of about 1.0005 and not a settling tail. The held difference is larger than
+the input, by 0.59 mV at +1.08 V at ss and -40 C. With the rails the other way round the same
+bench reads 0.055 and 0.049 LSB, and with both rails at 1.98 V (ss_cold_high) 0.033 LSB, so the
+error comes with vddd above vdda and not with the level of either rail. Its path inside the cell
+has not been traced.
+
+comp_offset is not measured at ss_cold_vddd_high, because sample 20 (seed 20) gave no offset.
+Its bisection's thirteenth step, at −3.066 mV, lay within 20 µV of the sample's trip point
+(between −3.086 and −3.047 mV by the steps before), and at the 27 ns read, 16.7 ns after the
+clock edge, both outputs were still low (outp 0.320 V, outn 0.248 V). The sample's deck run
+again by ngspice alone repeats it. A scratch copy of that deck (not committed) with the input
+held at the step showed the latch nodes lp and ln at 0.69 and 0.61 V at the read, and inputs 1 µV to either side
+resolved about 11 ns after the edge, 5 µV above it in 4.5 ns. The other 29 samples give a sigma
+of 2.50 mV and a mean of −0.04 mV, which is not the row's figure. Whether the split widens the
+window of unresolved inputs was not measured.
+
+Each comp_decision and comp_noise run took 5 to 9 s, each comp_offset run of 30 samples one after
+another 589 to 662 s, and each bootstrap run 173 to 300 s, in wall time of runs/variant.sh with up
+to three runs at once and other work on the machine. The whole command took 22 minutes.
+
+## The bootstrap at the slow hot crossing
+
+The same command ran the bootstrap bench and bootstrap_thd at ss_hot_low (ss, 85 C, 1.62 V on
+both rails, high resistors and MIM), where the switch is slowest.
+
+| bench | figure | value | limit | wall time |
+|---|---|---|---|---|
+| bootstrap | bootstrap_ron | 84.1 ohm | 100 ohm | 3.8 min |
+| bootstrap | bootstrap_settle | 0.211 LSB | 0.25 LSB | (the same run) |
+| bootstrap_thd | bootstrap_thd | −87.7 dBc | −70 dBc | 2.3 min |
+
+The on-resistance and settled error repeat the crossing's on 12a9ff7. The distortion bench also
+printed an SNDR of 87.4 dB and an SFDR of 88.0 dBc over its 64 samples.
 
 ## The whole converter with a mismatch draw
 
