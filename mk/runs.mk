@@ -5,10 +5,15 @@ HALF_STEP_RUNS := $(foreach b,$(HALF_STEP),run-half-step-$(firstword $(subst :, 
 CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_low ss_lowcap ff_highcap
 CROSSING_BENCHES := bootstrap dac_settle comp_decision
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),run-cross-$(b)-$(c)))
+TRTOL_LOGIC := 1 2 3
+TRTOL_BENCHES := conversion-1 conversion-2 conversion-3 dc_linearity-2 dc_linearity-3
+TRTOL_LOGIC_RUNS := $(foreach t,$(TRTOL_LOGIC),run-trtol-logic-$(t))
+TRTOL_BENCH_RUNS := $(foreach r,$(TRTOL_BENCHES),run-trtol-$(r))
 .PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS) crossings $(CROSSING_RUNS) run-mismatch
+.PHONY: run-trtol run-trtol-logic run-trtol-conversion run-trtol-dc_linearity $(TRTOL_LOGIC_RUNS) $(TRTOL_BENCH_RUNS)
 RUN := runs/variant.sh
 
-runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch
+runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch run-trtol
 
 run-steps: all
 	$(RUN) steps steps ss_cold
@@ -33,3 +38,24 @@ $(CROSSING_RUNS): run-cross-%: all
 # dc_linearity at tt with two fixed-seed mismatch draws of every transistor and MIM unit
 run-mismatch: all
 	SIM_ARGS="--samples 2" $(RUN) mismatch dc_linearity tt
+
+# trtol 2 and 3 beside the design's 1: the logic's own test at ss, 85 C, 1.62 V, then the whole
+# converter at ss_cold, one stage after another so that each stage's runs share the cores alike
+# (`make -j4 run-trtol`: at most four simulations at once)
+trtol_patch = $(if $(filter-out 1,$(1)),runs/trtol$(1).patch)
+
+run-trtol: all
+	$(MAKE) run-trtol-logic
+	$(MAKE) run-trtol-conversion
+	$(MAKE) run-trtol-dc_linearity
+
+run-trtol-logic: $(TRTOL_LOGIC_RUNS)
+run-trtol-conversion: $(filter run-trtol-conversion-%,$(TRTOL_BENCH_RUNS))
+run-trtol-dc_linearity: $(filter run-trtol-dc_linearity-%,$(TRTOL_BENCH_RUNS))
+
+$(TRTOL_LOGIC_RUNS): run-trtol-logic-%: all
+	runs/logic_tran.sh trtol$*_logic sar_logic_ss_hot.sp $(call trtol_patch,$*)
+
+$(TRTOL_BENCH_RUNS): run-trtol-%: all
+	$(RUN) trtol$(lastword $(subst -, ,$*))_$(firstword $(subst -, ,$*)) $(firstword $(subst -, ,$*)) ss_cold \
+	    $(call trtol_patch,$(lastword $(subst -, ,$*)))
