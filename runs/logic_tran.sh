@@ -23,7 +23,7 @@ status=0
 PDK_ROOT=${PDK_ROOT:-/opt/pdk} ngspice -b "$root/$dest/proj/tests/cases/$deck" > run.log 2>&1 || status=$?
 
 # the test's verdict: exit 0, the deck's PASS and code 719
-grep -E '^(FAIL|code =|smp_|clkc_|pair_move_ns_(min|max)|Total analysis time|Total elapsed time|Accepted timepoints|Rejected timepoints|sar_logic_tran:)' run.log || true
+grep -E '^(FAIL|code =|smp_|clkc_(first|last)|pair_move_ns_|Total analysis time|Total elapsed time|Accepted timepoints|Rejected timepoints|sar_logic_tran:)' run.log || true
 if [ "$status" -ne 0 ] || ! grep -q '^sar_logic_tran: PASS' run.log || ! grep -qx 'code = 719' run.log; then
   echo "$name: FAIL (ngspice exit $status)"
   exit 1
