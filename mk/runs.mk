@@ -6,13 +6,15 @@ CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_low ss_lowcap ff_highcap
 CROSSING_BENCHES := bootstrap dac_settle comp_decision
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),run-cross-$(b)-$(c)))
 TRTOL_LOGIC := 1 2 3
-TRTOL_BENCHES := conversion-1 conversion-2 conversion-3 dc_linearity-2 dc_linearity-3
+TRTOL_BENCHES := conversion-1 conversion-2 conversion-3 dc_linearity-2 dc_linearity-3 supply_bounce-2
 TRTOL_LOGIC_RUNS := $(foreach t,$(TRTOL_LOGIC),run-trtol-logic-$(t))
 TRTOL_LOGIC_HALF_RUNS := $(foreach t,$(TRTOL_LOGIC),run-trtol-logic-half-$(t))
+TRTOL_LOGIC_RELTOL_RUNS := $(foreach t,1 2,run-trtol-logic-reltol-$(t))
 TRTOL_BENCH_RUNS := $(foreach r,$(TRTOL_BENCHES),run-trtol-$(r))
 .PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS) crossings $(CROSSING_RUNS) run-mismatch
 .PHONY: run-trtol run-trtol-logic run-trtol-logic-half run-trtol-conversion run-trtol-dc_linearity
-.PHONY: $(TRTOL_LOGIC_RUNS) $(TRTOL_LOGIC_HALF_RUNS) $(TRTOL_BENCH_RUNS)
+.PHONY: run-trtol-bounce $(TRTOL_LOGIC_RUNS) $(TRTOL_LOGIC_HALF_RUNS) $(TRTOL_LOGIC_RELTOL_RUNS)
+.PHONY: $(TRTOL_BENCH_RUNS)
 RUN := runs/variant.sh
 
 runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch run-trtol
@@ -51,11 +53,15 @@ run-trtol: all
 	$(MAKE) run-trtol-logic-half
 	$(MAKE) run-trtol-conversion
 	$(MAKE) run-trtol-dc_linearity
+	$(MAKE) run-trtol-bounce
 
 run-trtol-logic: $(TRTOL_LOGIC_RUNS)
 run-trtol-logic-half: $(TRTOL_LOGIC_HALF_RUNS)
 run-trtol-conversion: $(filter run-trtol-conversion-%,$(TRTOL_BENCH_RUNS))
 run-trtol-dc_linearity: $(filter run-trtol-dc_linearity-%,$(TRTOL_BENCH_RUNS))
+# supply_bounce at trtol 2 alone, since at trtol 3 half the step moved an edge of the logic's test
+# by 93 ps
+run-trtol-bounce: run-trtol-supply_bounce-2 $(TRTOL_LOGIC_RELTOL_RUNS)
 
 $(TRTOL_LOGIC_RUNS): run-trtol-logic-%: all
 	runs/logic_tran.sh trtol$*_logic sar_logic_ss_hot.sp $(call trtol_patch,$*)
@@ -63,6 +69,10 @@ $(TRTOL_LOGIC_RUNS): run-trtol-logic-%: all
 # the same deck at half the time step, to show which trtol keeps its edges settled
 $(TRTOL_LOGIC_HALF_RUNS): run-trtol-logic-half-%: all
 	runs/logic_tran.sh trtol$*_logic_half sar_logic_ss_hot.sp $(call trtol_patch,$*) runs/logic_half_step.patch
+
+# the same deck with a tenth of reltol
+$(TRTOL_LOGIC_RELTOL_RUNS): run-trtol-logic-reltol-%: all
+	runs/logic_tran.sh trtol$*_logic_reltol sar_logic_ss_hot.sp $(call trtol_patch,$*) runs/logic_reltol_tenth.patch
 
 $(TRTOL_BENCH_RUNS): run-trtol-%: all
 	$(RUN) trtol$(lastword $(subst -, ,$*))_$(firstword $(subst -, ,$*)) $(firstword $(subst -, ,$*)) ss_cold \
