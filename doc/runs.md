@@ -6,8 +6,8 @@ figure here comes from the schematic, with the logic as the kit's transistor cel
 from the model or an extracted layout. The logs are under build/runs/NAME, which is not
 committed. The forced-offset, half-width and stepped-input runs were made before the stress
 rework of the dac_sw driver (b6def6b) and the bootstrap (15832e2) and have not been repeated on
-them; the crossings, the mismatch draws and the second half-step record were made on the
-mended cells.
+them; the crossings, the mismatch draws, the second half-step record and the trtol trial were made
+on the mended cells.
 
 ## Window at the slow, low-MIM crossing with a forced offset
 
@@ -129,6 +129,54 @@ column).
 | stress, ff_hot | stress_v 1.9795 V, reference 2.0062 V | stress_v 1.9795 V, reference 2.0061 V | 10,797 |
 
 No code changed at half the step, power moved by 0.17 % and the stress figure not at all.
+
+## trtol 2 and 3 against 1
+
+`make -j4 run-trtol` tries a looser transient tolerance in every deck that carries the logic.
+runs/trtol2.patch and runs/trtol3.patch change the `.option klu trtol=1` line of the conversion,
+power, stress and supply_bounce decks and of the logic's own test (dc_linearity runs the
+conversion deck) and nothing else. The runs were made in stages, the runs of a stage side by side,
+on 1194da4, 53c11e2 and 8cd9999, whose circuits and decks are those of CI at a377b18. Every
+figure comes from the schematic. Other simulations shared the eight cores throughout, so a time
+compares only with the others of its stage. Minutes are ngspice's elapsed time a simulation
+(`rusage`), and points are accepted / rejected time points.
+
+| bench, corner | trtol | commit, target | codes and figure | ngspice minutes | points |
+|---|---|---|---|---|---|
+| conversion, ss_cold | 1 | 1194da4, `make run-trtol-conversion-1` | 96, 582, 933; mid_err 0.506 LSB | 22.9 | 10,353 / 2,544 |
+| conversion, ss_cold | 2 | 1194da4, `make run-trtol-conversion-2` | 96, 582, 933; mid_err 0.506 LSB | 19.2 | 8,208 / 1,581 |
+| conversion, ss_cold | 3 | 1194da4, `make run-trtol-conversion-3` | 96, 582, 933; mid_err 0.506 LSB | 17.2 | 7,153 / 1,072 |
+| dc_linearity, ss_cold | 1 | CI at a377b18 | 44, 232, 420, 609, 797, 985; inl 0.371 LSB | | |
+| dc_linearity, ss_cold | 2 | 1194da4, `make run-trtol-dc_linearity-2` | 44, 232, 420, 609, 797, 985; inl 0.371 LSB | 18.1 and 17.9 | 8,191 / 1,598 and 8,190 / 1,578 |
+| dc_linearity, ss_cold | 3 | 1194da4, `make run-trtol-dc_linearity-3` | 44, 232, 420, 609, 797, 985; inl 0.371 LSB | 15.9 and 17.3 | 7,156 / 1,088 and 7,128 / 1,084 |
+| supply_bounce, ss_cold | 1 | CI at a377b18 | quiet 959 ×5, 960 ×3; bouncing 959 ×5, 960 ×3; shift 0 | | |
+| supply_bounce, ss_cold | 2 | 8cd9999, `make run-trtol-supply_bounce-2` | quiet 959 ×5, 960 ×3; bouncing 959 ×5, 960 ×3; shift 0 | 37.1 and 37.1 | 18,765 / 3,808 and 18,691 / 3,841 |
+
+No code or figure of the whole converter moved at trtol 2 or 3, and conversion took 16 % and
+25 % less time than at trtol 1. The logic's own test at ss, 85 C, vddd 1.62 V
+(tests/cases/sar_logic_ss_hot.sp, run by runs/logic_tran.sh as its test runs it) decides
+otherwise. It passes with code 719 at every trtol, but its edges (smp, clkc and the ten pair
+moves, each from its clock edge) move by more than the 50 ps that a settled run allows. The
+table gives the worst of the 14 edges, as the edge of the run at 0.5 ns and the default reltol
+less the same edge of the other run. Half the step is runs/logic_half_step.patch and a tenth
+of reltol runs/logic_reltol_tenth.patch.
+
+| trtol | commit, target | verdict | ngspice minutes | points | half the step | a tenth of reltol | against trtol 1 |
+|---|---|---|---|---|---|---|---|
+| 1 | 1194da4, `make run-trtol-logic-1` | PASS, code 719 | 6.8 | 4,853 / 924 | −21.7 ps (pair 8) | +12.6 ps (pair 9) | |
+| 2 | 1194da4, `make run-trtol-logic-2` | PASS, code 719 | 5.6 | 3,939 / 471 | −34.7 ps (pair 8) | +96.7 ps (pair 4) | +91.8 ps (pair 4) |
+| 3 | 1194da4, `make run-trtol-logic-3` | PASS, code 719 | 5.1 | 3,587 / 354 | +93.1 ps (pair 9) | not run | +168.4 ps (pair 5) |
+
+The half-step runs (53c11e2, `make run-trtol-logic-half-1` to `-3`) took 7.8, 6.6 and 6.2
+minutes, and the tenth-of-reltol runs (8cd9999, `make run-trtol-logic-reltol-1` and `-2`,
+beside supply_bounce) 15.9 and 13.6 minutes. With a tenth of reltol, trtol 1 and 2 agree within
+5.2 ps, so trtol 1's edges are the settled ones, and trtol 2 and 3 place the pair moves up to 98
+and 174 ps late. Half the step alone does not show the error at trtol 2, because trtol 2 is up
+to 92 ps late at 0.5 ns and still 85 ps late at 0.25 ns. supply_bounce was run at trtol 2 only,
+since trtol 3 had already failed the half-step test.
+
+No trtol cheaper than 1 keeps the record, because trtol 2 and 3 keep every code and figure of
+the whole converter but leave the logic's edges unsettled by 97 and 93 ps, so trtol=1 stands.
 
 ## CI's wall time
 
