@@ -135,9 +135,11 @@ No code changed at half the step, power moved by 0.17 % and the stress figure no
 `make -j4 run-trtol` tries a looser transient tolerance in every deck that carries the logic.
 runs/trtol2.patch and runs/trtol3.patch change the `.option klu trtol=1` line of the conversion,
 power, stress and supply_bounce decks and of the logic's own test (dc_linearity runs the
-conversion deck) and nothing else. The runs were made in stages, the runs of a stage side by side,
-on 1194da4, 53c11e2 and 8cd9999, whose circuits and decks are those of CI at a377b18. Every
-figure comes from the schematic. Other simulations shared the eight cores throughout, so a time
+conversion deck) and nothing else. The stages were run one after another, the runs of a stage
+side by side: `make -j3 run-trtol-logic`, `make -j3 run-trtol-conversion` and `make -j2
+run-trtol-dc_linearity` on 1194da4, `make -j3 run-trtol-logic-half` on 53c11e2 and `make -j3
+run-trtol-bounce` on 8cd9999. Their circuits and decks are those of CI at a377b18. Every figure
+comes from the schematic. Other simulations shared the eight cores throughout, so a time
 compares only with the others of its stage. Minutes are ngspice's elapsed time a simulation
 (`rusage`), and points are accepted / rejected time points.
 
