@@ -11,9 +11,18 @@ RAILS_APART_RUNS := $(foreach c,$(RAILS_APART),$(foreach b,$(RAILS_APART_BENCHES
 SLOW_HOT_RUNS := run-slow-hot-bootstrap run-slow-hot-bootstrap_thd
 .PHONY: runs run-steps run-half-vcm run-offset run-half-step $(HALF_STEP_RUNS) crossings $(CROSSING_RUNS) run-mismatch
 .PHONY: rails-apart $(RAILS_APART_RUNS) run-slow-hot $(SLOW_HOT_RUNS)
+TRTOL_LOGIC := 1 2 3
+TRTOL_BENCHES := conversion-1 conversion-2 conversion-3 dc_linearity-2 dc_linearity-3 supply_bounce-2
+TRTOL_LOGIC_RUNS := $(foreach t,$(TRTOL_LOGIC),run-trtol-logic-$(t))
+TRTOL_LOGIC_HALF_RUNS := $(foreach t,$(TRTOL_LOGIC),run-trtol-logic-half-$(t))
+TRTOL_LOGIC_RELTOL_RUNS := $(foreach t,1 2,run-trtol-logic-reltol-$(t))
+TRTOL_BENCH_RUNS := $(foreach r,$(TRTOL_BENCHES),run-trtol-$(r))
+.PHONY: run-trtol run-trtol-logic run-trtol-logic-half run-trtol-conversion run-trtol-dc_linearity
+.PHONY: run-trtol-bounce $(TRTOL_LOGIC_RUNS) $(TRTOL_LOGIC_HALF_RUNS) $(TRTOL_LOGIC_RELTOL_RUNS)
+.PHONY: $(TRTOL_BENCH_RUNS)
 RUN := runs/variant.sh
 
-runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch rails-apart run-slow-hot
+runs: run-steps run-half-vcm run-offset run-half-step crossings run-mismatch rails-apart run-slow-hot run-trtol
 
 run-steps: all
 	$(RUN) steps steps ss_cold
@@ -52,3 +61,38 @@ run-slow-hot: $(SLOW_HOT_RUNS)
 
 $(SLOW_HOT_RUNS): run-slow-hot-%: all
 	SIM_ARGS="-j 1" $(RUN) slow_hot_$* $* ss_hot_low
+
+# trtol 2 and 3 beside the design's 1: the logic's own test at ss, 85 C, 1.62 V, then the whole
+# converter at ss_cold, one stage after another so that each stage's runs share the cores alike
+# (`make -j4 run-trtol`: at most four simulations at once)
+trtol_patch = $(if $(filter-out 1,$(1)),runs/trtol$(1).patch)
+
+run-trtol: all
+	$(MAKE) run-trtol-logic
+	$(MAKE) run-trtol-logic-half
+	$(MAKE) run-trtol-conversion
+	$(MAKE) run-trtol-dc_linearity
+	$(MAKE) run-trtol-bounce
+
+run-trtol-logic: $(TRTOL_LOGIC_RUNS)
+run-trtol-logic-half: $(TRTOL_LOGIC_HALF_RUNS)
+run-trtol-conversion: $(filter run-trtol-conversion-%,$(TRTOL_BENCH_RUNS))
+run-trtol-dc_linearity: $(filter run-trtol-dc_linearity-%,$(TRTOL_BENCH_RUNS))
+# supply_bounce at trtol 2 alone, since at trtol 3 half the step moved an edge of the logic's test
+# by 93 ps
+run-trtol-bounce: run-trtol-supply_bounce-2 $(TRTOL_LOGIC_RELTOL_RUNS)
+
+$(TRTOL_LOGIC_RUNS): run-trtol-logic-%: all
+	runs/logic_tran.sh trtol$*_logic sar_logic_ss_hot.sp $(call trtol_patch,$*)
+
+# the same deck at half the time step, to show which trtol keeps its edges settled
+$(TRTOL_LOGIC_HALF_RUNS): run-trtol-logic-half-%: all
+	runs/logic_tran.sh trtol$*_logic_half sar_logic_ss_hot.sp $(call trtol_patch,$*) runs/logic_half_step.patch
+
+# the same deck with a tenth of reltol
+$(TRTOL_LOGIC_RELTOL_RUNS): run-trtol-logic-reltol-%: all
+	runs/logic_tran.sh trtol$*_logic_reltol sar_logic_ss_hot.sp $(call trtol_patch,$*) runs/logic_reltol_tenth.patch
+
+$(TRTOL_BENCH_RUNS): run-trtol-%: all
+	$(RUN) trtol$(lastword $(subst -, ,$*))_$(firstword $(subst -, ,$*)) $(firstword $(subst -, ,$*)) ss_cold \
+	    $(call trtol_patch,$(lastword $(subst -, ,$*)))
