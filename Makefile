@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 BUILD    := build
 XSCHEMRC := xschem/xschemrc
-XCELLS   := comparator cdac bootstrap dac_sw
+XCELLS   := comparator cdac bootstrap dac_sw top_reset
 
 .PHONY: all setup check-tools weights schematics logic stress test signoff clean
 all: schematics logic stress
@@ -51,7 +51,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 # stress checks
 stress: $(BUILD)/stress/checks.inc
 
-$(BUILD)/stress/checks.inc: tools/stress.py spice/sar_adc.spice $(addprefix $(BUILD)/xschem/,bootstrap.spice dac_sw.spice comparator.spice)
+$(BUILD)/stress/checks.inc: tools/stress.py spice/sar_adc.spice $(addprefix $(BUILD)/xschem/,bootstrap.spice dac_sw.spice comparator.spice top_reset.spice)
 	$(PYTHON) tools/stress.py checks --out $@
 
 -include mk/*.mk

@@ -7,6 +7,7 @@ module sar_logic (
     input  logic        cmp_n,
     output logic        smp,
     output logic        clkc,
+    output logic        rtop,
     output logic [9:0]  ph,
     output logic [9:0]  pl,
     output logic [10:0] dout,
@@ -64,6 +65,16 @@ module sar_logic (
     else        smp_f <= (cyc == 4'd1);
   assign smp = smp_r & ~smp_f;
 
+  // return and top-plate reset
+  // the pairs return to vcm at the falling edge of cycle 12, after d11 is captured, and the top
+  // plates are held at vcm for that half cycle, so that the sampling switch closes onto plates
+  // already at vcm instead of racing the vcm switches; in reset the top plates are held too
+  logic ret;
+  always_ff @(negedge clk or negedge rst_s)
+    if (!rst_s) ret <= 1'b1;
+    else        ret <= last;
+  assign rtop = ret & ~smp_r;
+
   // comparator clock
   // the logic never waits for the comparator, and an undecided (0 0) or invalid (1 1) answer
   // reads as 0 for the redundancy to absorb
@@ -115,16 +126,17 @@ module sar_logic (
 `endif
   assign win = ~clk_dly[NDLY];
 
-  assign pl = P | (act & ~H & {10{win & d}});
-  assign ph = H | (act & ~P & {10{win & ~d}});
+  // ret also clears P and H at the rising edge of cycle 0
+  assign pl = (P & ~{10{ret}}) | (act & ~H & {10{win & d}});
+  assign ph = (H & ~{10{ret}}) | (act & ~P & {10{win & ~d}});
 
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
       P <= '0;
       H <= '0;
     end else begin
-      P <= last ? '0 : pl;
-      H <= last ? '0 : ph;
+      P <= pl;
+      H <= ph;
     end
 
   // output code

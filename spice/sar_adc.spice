@@ -5,6 +5,10 @@
 xbootp vinp topp smp vdda vddd vss bootstrap
 xbootn vinn topn smp vdda vddd vss bootstrap
 
+* top plates held at vcm in the half cycle before each sample
+xrstp topp vcm rtop vddd vss top_reset
+xrstn topn vcm rtop vddd vss top_reset
+
 * arrays, reference capacitor tied to vcm
 xcdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 vcm cdac
 xcdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 vcm cdac
@@ -35,7 +39,7 @@ xswn9 bn9 pl9 ph9 vrefh vrefl vcm vddd vss dac_sw scale=32
 
 xcomp topp topn clkc cmpp cmpn vdda vss comparator
 
-xlogic clk rst_n cmpp cmpn smp clkc
+xlogic clk rst_n cmpp cmpn smp clkc rtop
 + ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0
 + dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss sar_logic
 
@@ -89,4 +93,5 @@ ccmpp cmpp vss 5f
 ccmpn cmpn vss 5f
 csmp smp vss 10f
 cclkc clkc vss 10f
+crtop rtop vss 10f
 .ends sar_adc

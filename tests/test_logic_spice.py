@@ -19,7 +19,7 @@ LIB = HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 sys.path.insert(0, str(ROOT / "tools"))
 import logic_spice  # noqa: E402
 
-PORTS = ("clk rst_n cmp_p cmp_n smp clkc ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 "
+PORTS = ("clk rst_n cmp_p cmp_n smp clkc rtop ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 "
          "pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 dout10 dout9 dout8 dout7 dout6 dout5 dout4 "
          "dout3 dout2 dout1 dout0 valid vddd vss").split()
 

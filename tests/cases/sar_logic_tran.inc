@@ -28,13 +28,14 @@ vcn cn_src 0 pwl(0 0 695.308n 0 695.608n {vddd} 733.769n {vddd} 734.069n 0 849.1
 + 849.454n {vddd} 887.615n {vddd} 887.915n 0 926.077n 0 926.377n {vddd} 964.538n {vddd} 964.838n 0)
 rcn cn_src cmp_n 100
 
-xdut clk rst_n cmp_p cmp_n smp clkc ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
+xdut clk rst_n cmp_p cmp_n smp clkc rtop ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
 + dout1 dout0 valid vddd 0 sar_logic
 
 * output loads
 csmp smp 0 5f
 cclkc clkc 0 5f
+crtop rtop 0 5f
 cph9 ph9 0 5f
 cph8 ph8 0 5f
 cph7 ph7 0 5f
@@ -68,7 +69,7 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cvalid valid 0 5f
 
-.save v(clk) v(clk_src) v(smp) v(clkc) v(valid) v(vddd_src) i(vsup) i(vclk)
+.save v(clk) v(clk_src) v(smp) v(clkc) v(rtop) v(valid) v(vddd_src) i(vsup) i(vclk)
 + v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(pl9) v(pl8) v(pl7) v(pl6) v(pl5) v(pl4) v(pl3) v(pl2) v(pl1) v(pl0)
 + v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
@@ -136,14 +137,14 @@ foreach i 9 8 7 6 5 4 3 2 1 0
   if $i = 9 | $i = 7 | $i = 6 | $i = 3 | $i = 1 | $i = 0
     meas tran t_mv when pn=0.5 rise=1
     meas tran w_max max hn from=0 to=1125n
-    meas tran end_lo find hn at=1075n
+    meas tran end_lo find hn at=1050n
   else
     meas tran t_mv when hn=0.5 rise=1
     meas tran w_max max pn from=0 to=1125n
-    meas tran end_lo find pn at=1075n
+    meas tran end_lo find pn at=1050n
   end
   let both = pn + hn
-  meas tran rest_max max both from=1082n to=1125n
+  meas tran rest_max max both from=1065n to=1125n
   let dt = (t_mv - (26.5 - $i) * T - e) * 1e9
   echo pair_move_ns_$i = $&dt
   if dt > move_worst_ns
@@ -165,6 +166,19 @@ foreach i 9 8 7 6 5 4 3 2 1 0
 end
 if wrong_worst > 0.1 | back_worst > 0.1
   echo FAIL a pair output rose above 10 % of the supply on its wrong side, or was not back at vcm
+  let fails = fails + 1
+end
+
+* top plates held in the low phase of cycle 12, from 27.5 T to 28 T
+let rn = v(rtop) / vdd
+let rt_before = -100
+let rt_during = -100
+let rt_after = -100
+meas tran rt_before max rn from=700n to=1050n
+meas tran rt_during find rn at=1070n
+meas tran rt_after max rn from=1085n to=1125n
+if rt_before < -50 | rt_during < -50 | rt_after < -50 | rt_before > 0.1 | rt_during < 0.9 | rt_after > 0.1
+  echo FAIL rtop is not high in the low phase of cycle 12 alone
   let fails = fails + 1
 end
 

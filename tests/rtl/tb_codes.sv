@@ -9,7 +9,7 @@ module tb_codes;
   localparam int NIN = NFIX + NRND;
 
   logic clk = 1'b0, rst_n, cmp_p = 1'b0, cmp_n = 1'b0;
-  logic smp, clkc, valid;
+  logic smp, clkc, rtop, valid;
   logic [9:0] ph, pl;
   logic [10:0] dout;
   sar_logic dut (.*);

@@ -7,7 +7,7 @@ module tb_order;
   localparam int NEDGE = 11 + 13 * NCONV + 1;  // ends in cycle 1 of one more conversion
 
   logic clk = 1'b0, rst_n, cmp_p = 1'b0, cmp_n = 1'b0;
-  logic smp, clkc, valid;
+  logic smp, clkc, rtop, valid;
   logic [9:0] ph, pl;
   logic [10:0] dout;
   sar_logic dut (.*);
@@ -90,17 +90,21 @@ module tb_order;
   // cycle c of conversion m starts on rising edge 11 + 13m + c after the release of rst_n
   task automatic check(input int n, input bit high, input string at);
     int g, m, c, applied;
-    logic e_smp, e_clkc, e_valid;
+    logic e_smp, e_clkc, e_rtop, e_valid;
     logic [9:0] e_ph, e_pl;
     logic [10:0] e_dout;
     g = n - 11;
     e_smp = 0; e_clkc = 0; e_valid = 0; e_dout = 0; e_ph = 0; e_pl = 0;
+    // top plates held in reset, until the first falling edge after the synchroniser, and in
+    // the low phase of cycle 12
+    e_rtop = (g < 0) ? (n <= 0 || (n == 1 && high) || (n == 10 && !high)) : 0;
     if (g >= 0) begin
       m = g / 13;
       c = g % 13;
       e_smp = (c == 0) || (c == 1 && high);
       e_clkc = (c >= 2) && high;
-      applied = (c < 2) ? 0 : (c >= 12) ? 10 : (high ? c - 2 : c - 1);
+      e_rtop = (c == 12) && !high;
+      applied = (c < 2) ? 0 : (c == 12 && !high) ? 0 : (c >= 12) ? 10 : (high ? c - 2 : c - 1);
       for (int k = 1; k <= applied; k++)
         if (dec(m, k)) e_pl[10 - k] = 1'b1; else e_ph[10 - k] = 1'b1;
       if (m >= 1) begin
@@ -109,12 +113,12 @@ module tb_order;
       end
     end
     checks++;
-    if ({smp, clkc, ph, pl, dout, valid} !== {e_smp, e_clkc, e_ph, e_pl, e_dout, e_valid}) begin
+    if ({smp, clkc, rtop, ph, pl, dout, valid} !== {e_smp, e_clkc, e_rtop, e_ph, e_pl, e_dout, e_valid}) begin
       errors++;
       if (errors <= 20)
-        $display("FAIL edge %0d %s (cycle %0d): smp %b/%b clkc %b/%b ph %b/%b pl %b/%b dout %0d/%0d valid %b/%b (got/expected)",
-                 n, at, (g >= 0) ? g % 13 : g, smp, e_smp, clkc, e_clkc, ph, e_ph, pl, e_pl,
-                 dout, e_dout, valid, e_valid);
+        $display("FAIL edge %0d %s (cycle %0d): smp %b/%b clkc %b/%b rtop %b/%b ph %b/%b pl %b/%b dout %0d/%0d valid %b/%b (got/expected)",
+                 n, at, (g >= 0) ? g % 13 : g, smp, e_smp, clkc, e_clkc, rtop, e_rtop, ph, e_ph,
+                 pl, e_pl, dout, e_dout, valid, e_valid);
     end
   endtask
 
@@ -132,32 +136,35 @@ module tb_order;
   realtime t_rise = -1.0e9, t_fall = -1.0e9;
   always @(posedge clk) t_rise = $realtime;
   always @(negedge clk) t_fall = $realtime;
-  logic [33:0] prev_out;
-  wire [33:0] outs = {smp, clkc, ph, pl, dout, valid};
+  logic [34:0] prev_out;
+  wire [34:0] outs = {rtop, smp, clkc, ph, pl, dout, valid};
   initial prev_out = 'x;
 
-  // whether bit b of outs (valid 0, dout 1 .. 11, pl 12 .. 21, ph 22 .. 31, clkc 32, smp 33)
-  // may change to v now
+  // whether bit b of outs (valid 0, dout 1 .. 11, pl 12 .. 21, ph 22 .. 31, clkc 32, smp 33,
+  // rtop 34) may change to v now
   function automatic bit change_ok(input int b, input logic v);
     int g, c, i;
     bit after_rise, after_fall;
     after_rise = clk === 1'b1 && ($realtime - t_rise) <= 3000;
     after_fall = clk === 1'b0 && ($realtime - t_fall) <= 3000;
     g = nrise - 11;
-    if (g < 0) return 0;                       // nothing moves in the hold
+    if (b == 34 && g < 0)                      // rtop: released, then held before the first sample
+      return v ? (after_fall && nrise == 10) : (after_fall && nrise == 1);
+    if (g < 0) return 0;                       // nothing else moves in the hold
     c = g % 13;
+    if (b == 34) return v ? (after_fall && c == 12) : (after_rise && c == 0);        // rtop
     if (b == 33) return v ? (after_rise && c == 0) : (after_fall && c == 1);        // smp
     if (b == 32) return v ? (after_rise && c >= 2) : (after_fall && c >= 2);        // clkc
     if (b >= 12) begin                                                               // ph, pl
       i = (b >= 22) ? b - 22 : b - 12;
-      if (!v) return after_rise && c == 0;     // back to vcm as cycle 0 starts
+      if (!v) return after_fall && c == 12;    // back to vcm once d11 is captured
       return after_fall && c == 11 - i && (dec(g / 13, 10 - i) == (b < 22));
     end
     return after_rise && c == 0 && g >= 13;    // dout, valid
   endfunction
 
   always @(outs) if (released) begin
-    for (int b = 0; b < 34; b++)
+    for (int b = 0; b < 35; b++)
       if (outs[b] !== prev_out[b] && prev_out[b] !== 1'bx) begin
         checks++;
         if (!change_ok(b, outs[b])) begin

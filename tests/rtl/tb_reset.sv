@@ -4,7 +4,7 @@ module tb_reset;
   localparam int HALF = T / 2;
 
   logic clk = 1'b0, rst_n = 1'bx, cmp_p = 1'bx, cmp_n = 1'bx;
-  logic smp, clkc, valid;
+  logic smp, clkc, rtop, valid;
   logic [9:0] ph, pl;
   logic [10:0] dout;
   sar_logic dut (.*);
@@ -42,9 +42,9 @@ module tb_reset;
 
   task automatic expect_reset_state(input string at);
     checks++;
-    if (outs !== 34'd0) begin
+    if (outs !== 34'd0 || rtop !== 1'b1) begin
       errors++;
-      $display("FAIL %s: outputs %b, all low expected", at, outs);
+      $display("FAIL %s: outputs %b rtop %b, all low and rtop high expected", at, outs, rtop);
     end
   endtask
 
@@ -67,6 +67,10 @@ module tb_reset;
         errors++;
         $display("FAIL %s: edge E%0d in the hold: pairs moved", name, n);
       end
+      if (n >= 2 && n <= 10 && rtop !== 1'b0) begin
+        errors++;
+        $display("FAIL %s: edge E%0d in the hold: top plates held", name, n);
+      end
       if (n == 11 && smp !== 1'b1) begin
         errors++;
         $display("FAIL %s: smp not high at E11, the end of an 11-cycle hold", name);
@@ -84,6 +88,16 @@ module tb_reset;
       if (n <= 10 && (smp !== 1'b0 || clkc !== 1'b0)) begin
         errors++;
         $display("FAIL %s: E%0d high phase in the hold: smp %b clkc %b", name, n, smp, clkc);
+      end
+      #(4000);
+      checks++;
+      if (n == 10 && rtop !== 1'b1) begin
+        errors++;
+        $display("FAIL %s: top plates not held in the low phase of E10, before the first sample", name);
+      end
+      if (n >= 2 && n <= 9 && rtop !== 1'b0) begin
+        errors++;
+        $display("FAIL %s: E%0d low phase in the hold: top plates held", name, n);
       end
     end
   endtask
