@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import stress  # noqa: E402
 
-# three small cells on a stand-in device whose name carries "fet", so that the checks take it
+# four small cells on a stand-in device whose name carries "fet", so that the checks take it
 CELLS = {
     "bootstrap": """.subckt bootstrap vin vout smp vdda vddd vss
 XMsw vin g vout vss test_nfet L=0.15 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
@@ -25,12 +25,17 @@ XMc bot gcb vcm vrefh test_pfet L=0.35 W={scale*1}
 XMt tail clkc vss vss test_nfet L=0.15 W=2
 .ends
 """,
+    "top_reset": """.subckt top_reset top vcm rt vddd vss
+XMr top rtb vcm vddd test_pfet L=0.35 W=32
+.ends
+""",
 }
 TOP = """.subckt sar_adc vinp vinn vrefh vrefl vcm clk rst_n vdda vddd vss
 xbootp vinp topp smp vdda vddd vss bootstrap
 xswp0 bp0 ph0 pl0 vrefh vrefl vcm vddd vss dac_sw scale=1
 xswp1 bp1 ph1 pl1 vrefh vrefl vcm vddd vss dac_sw scale=2
 xcomp topp topn clkc cmpp cmpn vdda vss comparator
+xrstp topp vcm rtop vddd vss top_reset
 .ends
 """
 
@@ -41,9 +46,10 @@ def items():
 
 def test_every_transistor_of_every_instance_is_checked():
     found = items()
-    assert len(found) == 3 * 4
+    assert len(found) == 3 * 5
     devices = {d for d, _, _, _ in found}
-    assert devices == {"xadc.xbootp.xmsw", "xadc.xswp0.xmc", "xadc.xswp1.xmc", "xadc.xcomp.xmt"}
+    assert devices == {"xadc.xbootp.xmsw", "xadc.xswp0.xmc", "xadc.xswp1.xmc", "xadc.xcomp.xmt",
+                       "xadc.xrstp.xmr"}
 
 
 def test_nodes_are_mapped_through_both_levels():
@@ -76,7 +82,7 @@ def test_real_netlists_give_three_pairs_a_transistor():
     found = stress.checks(texts, (ROOT / "spice" / "sar_adc.spice").read_text(), "xadc")
     per_cell = {c: len(stress.transistors(stress.subckts(t)[c][1])) for c, t in texts.items()}
     assert len(found) == 3 * (2 * per_cell["bootstrap"] + 20 * per_cell["dac_sw"]
-                              + per_cell["comparator"])
+                              + per_cell["comparator"] + 2 * per_cell["top_reset"])
 
 
 # ---- reference inverters and plates ----
@@ -90,7 +96,8 @@ def test_each_instance_is_judged_by_its_own_lines_and_the_clock():
     assert judged == [("xadc.xbootp", "bootstrap", ("xadc.smp", "clk")),
                       ("xadc.xswp0", "dac_sw", ("xadc.ph0", "xadc.pl0", "clk")),
                       ("xadc.xswp1", "dac_sw", ("xadc.ph1", "xadc.pl1", "clk")),
-                      ("xadc.xcomp", "comparator", ("xadc.clkc", "clk"))]
+                      ("xadc.xcomp", "comparator", ("xadc.clkc", "clk")),
+                      ("xadc.xrstp", "top_reset", ("xadc.rtop", "clk"))]
 
 
 def test_a_line_tied_to_a_supply_gets_no_reference():
@@ -104,7 +111,7 @@ def test_references_on_every_driving_line():
                     ("ref_smp", "xadc.smp", "vddd"),
                     ("ref_ph0", "xadc.ph0", "vddd"), ("ref_pl0", "xadc.pl0", "vddd"),
                     ("ref_ph1", "xadc.ph1", "vddd"), ("ref_pl1", "xadc.pl1", "vddd"),
-                    ("ref_clkc", "xadc.clkc", "vddd")]
+                    ("ref_clkc", "xadc.clkc", "vddd"), ("ref_rtop", "xadc.rtop", "vddd")]
 
 
 def test_driving_ports_follow_the_cell_not_the_position():
@@ -124,16 +131,9 @@ def test_a_cell_without_its_driving_port_fails():
         stress.placements(broken, TOP, "xadc")
 
 
-def test_a_listed_cell_the_top_level_does_not_place_fails(monkeypatch):
-    monkeypatch.setitem(stress.DRIVERS, "top_reset", ("rt",))
-    monkeypatch.setattr(stress, "CELLS", tuple(stress.DRIVERS))
-    cells = dict(CELLS, top_reset=".subckt top_reset top vcm rt vddd vss\n"
-                                  "XMr top rt vcm vss test_nfet L=0.15 W=1\n.ends\n")
+def test_a_listed_cell_the_top_level_does_not_place_fails():
     with pytest.raises(stress.StressError, match="places no top_reset"):
-        stress.placements(cells, TOP, "xadc")
-    top = TOP.replace(".ends", "xrst topp vcm rt vddd vss top_reset\n.ends")
-    judged = stress.judged_lines(stress.placements(cells, top, "xadc"), "clk")
-    assert ("xadc.xrst", "top_reset", ("xadc.rt", "clk")) in judged
+        stress.placements(CELLS, TOP.replace("xrstp topp", "* xrstp topp"), "xadc")
 
 
 def test_plates_are_the_switches_bottom_nets():
@@ -182,6 +182,7 @@ vph0 xadc.ph0 0 pulse(0 1.9 0 1n 1n 100n 200n)
 vpl0 xadc.pl0 0 0
 vph1 xadc.ph1 0 0
 vpl1 xadc.pl1 0 0
+vrt xadc.rtop 0 0
 vg xadc.xbootp.g 0 pwl(0 0 200n 3.2)
 vt xadc.topp 0 0.3
 vb1 xadc.bp0 0 pwl(0 0 100n -0.15 200n 1.6)
@@ -224,7 +225,7 @@ def test_ngspice_runs_the_checks(tmp_path):
     refs = {name: value for name, (_, value) in rec.references.items()}
     assert refs == pytest.approx({"ref_clk_a": 1.83, "ref_clk_d": 1.83, "ref_smp": 1.85,
                                   "ref_ph0": 1.9, "ref_pl0": 1.83, "ref_ph1": 1.83,
-                                  "ref_pl1": 1.83, "ref_clkc": 1.83}, abs=1e-3)
+                                  "ref_pl1": 1.83, "ref_clkc": 1.83, "ref_rtop": 1.83}, abs=1e-3)
     f = stress.figures(rec)
     assert f.rail_peak == pytest.approx(1.8)
     assert f.cells["bootstrap"].device == "xadc.xbootp.xmsw"
@@ -260,19 +261,22 @@ def ended(lines):
     return lines + [f"end {len(lines)}"]
 
 
-# the clock peaks 1 mV over the rail, smp 4 mV, ph8 26 mV, clkc 11 mV
+# the clock peaks 1 mV over the rail, smp 4 mV, ph8 26 mV, clkc 11 mV, rtop 2 mV
 BODY = (["rail vdda 1.98", "rail vddd 1.975"]
         + ref("ref_clk_a", "clk", "1.981") + ref("ref_clk_d", "clk", "1.980")
         + ref("ref_smp", "xadc.smp", "1.984") + ref("ref_ph8", "xadc.ph8", "2.006")
         + ref("ref_pl8", "xadc.pl8", "1.990") + ref("ref_ph1", "xadc.ph1", "1.985")
         + ref("ref_pl1", "xadc.pl1", "1.983") + ref("ref_clkc", "xadc.clkc", "1.991")
+        + ref("ref_rtop", "xadc.rtop", "1.982")
         + ["inst xadc.xbootp bootstrap xadc.smp clk",
            "inst xadc.xswp8 dac_sw xadc.ph8 xadc.pl8 clk",
            "inst xadc.xswp1 dac_sw xadc.ph1 xadc.pl1 clk",
            "inst xadc.xcomp comparator xadc.clkc clk",
+           "inst xadc.xrstp top_reset xadc.rtop clk",
            "dev xadc.xbootp.xmtop gd 1.9953", "dev xadc.xbootp.xmsw gs 1.9700",
            "dev xadc.xswp8.xmh gd 2.0100", "dev xadc.xswp1.xmh gd 1.9900",
            "dev xadc.xcomp.xmr3 ds 1.9950", "dev xadc.xcomp.xmt gs 1.8000",
+           "dev xadc.xrstp.xmr gs 1.9000",
            "plate xadc.bp8 -0.1530 1.5830", "plate xadc.bp1 0.1450 1.5850"])
 RECORD = ended(BODY)
 
@@ -294,6 +298,8 @@ def test_figures_known_answer(tmp_path):
     assert sw.stress == pytest.approx(1.985)
     assert (comp.device, comp.reference) == ("xadc.xcomp.xmr3", "ref_clkc")
     assert comp.stress == pytest.approx(1.984)
+    assert f.cells["top_reset"].reference == "ref_rtop"
+    assert f.cells["top_reset"].stress == pytest.approx(1.898)
     assert f.worst.device == "xadc.xbootp.xmtop"
     assert f.stress == pytest.approx(1.9913)
     assert f.plate_min == ("xadc.bp8", pytest.approx(-0.153))
@@ -322,7 +328,8 @@ def test_each_instance_has_its_own_allowance(tmp_path):
     f = figures_of(tmp_path, RECORD)
     allowance = {j.instance: j.allowance for j in f.devices}
     assert allowance == pytest.approx({"xadc.xbootp": 0.004, "xadc.xswp8": 0.026,
-                                       "xadc.xswp1": 0.005, "xadc.xcomp": 0.011})
+                                       "xadc.xswp1": 0.005, "xadc.xcomp": 0.011,
+                                       "xadc.xrstp": 0.002})
 
 
 def test_reference_under_its_rail_gives_no_allowance(tmp_path):

@@ -15,6 +15,7 @@ DRIVERS = {
     "bootstrap": ("smp",),
     "dac_sw": ("hi", "lo"),
     "comparator": ("clkc",),
+    "top_reset": ("rt",),
 }
 CELLS = tuple(DRIVERS)
 PLATE = ("dac_sw", "bot")
