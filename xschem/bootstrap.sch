@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1720 -400 0 1 {name=l58 sig_type=std_logic lab=bt}
 T {mchg 0.5/0.5 refills cb in the hold, its
 n-well on bt. weak, so the power-up charge
 does not lift bb} 1640 -460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=Mdis L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=Mdis L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l59 sig_type=std_logic lab=sk}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l60 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l61 sig_type=std_logic lab=vss}
@@ -112,8 +112,10 @@ C {devices/lab_pin.sym} 1880 -200 0 0 {name=l63 sig_type=std_logic lab=smph}
 C {devices/lab_pin.sym} 1920 -230 0 1 {name=l64 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1920 -170 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -200 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {mdis 1/0.15 on sk takes bb down with the kick,
-and g rides down on bb through mgb.
+T {mdis 0.6/0.15 on sk takes bb down with the kick,
+and g rides down on bb through mgb. at 1 um bb
+fell under gp while the kick held gp up, 2.09 v
+over bb at slow -40 c 1.98 v.
 mhold 32/0.15, 4 fingers, holds bb within
 30 mV of vss while g takes its charge} 1640 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=Mtop L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -153,7 +155,7 @@ mgpe 1.2/0.15 opens on skb before the kick.
 mgpd 1.2/0.15 stays on smpd above mgpe,
 so no gate at vss faces gp at bt.
 mgpf 0.42/1: weak, the kick outruns it} 2240 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 -300 0 0 {name=Mgc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2850 -300 0 0 {name=Mgc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2830 -300 0 0 {name=l89 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2870 -330 0 1 {name=l90 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2870 -270 0 1 {name=l91 sig_type=std_logic lab=gm}
@@ -163,7 +165,9 @@ C {devices/lab_pin.sym} 2830 -100 0 0 {name=l93 sig_type=std_logic lab=smpgr}
 C {devices/lab_pin.sym} 2870 -130 0 1 {name=l94 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 2870 -70 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2870 -100 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {mgc: cascode on vdda. mgd waits for
+T {mgc: cascode on vdda, lvt, so that gm rises
+closer to vdda and mgc keeps g - gm under 1.98 v
+with vin at 1.5 v at slow -40 c. mgd waits for
 smpd, so g is already on bb near vss} 2790 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=Msw L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -200 0 0 {name=l97 sig_type=std_logic lab=g}
