@@ -94,6 +94,38 @@ def test_offset_wrong_sign_prints_no_figure(tmp_path):
         assert figures(logs[k], "vos_mv") == []
 
 
+STAND_IN = """xdut inp inn clkc outpx outnx vdda 0 comparator
+* a stand-in that stays undecided within 50 uV of a trip point at {trip}
+bop outp 0 v = (v(inp) - v(inn) > {trip} + 50u) ? v(vdda) : 0
+bon outn 0 v = (v(inp) - v(inn) < {trip} - 50u) ? v(vdda) : 0"""
+
+
+def test_offset_undecided_step_is_the_trip_point(tmp_path):
+    # the bisection meets the open window at its sixth step (1.25 mV)
+    proj = scratch_project(tmp_path)
+    edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
+         STAND_IN.format(trip="1.234m"))
+    _, logs = sim(proj, "comp_offset", "--samples", "2")
+    keys = [k for k in logs if "sample" in k]
+    assert len(keys) == 2
+    for k in keys:
+        vos = figures(logs[k], "vos_mv")
+        assert len(vos) == 1 and abs(vos[0] - 1.234) < 0.05
+        assert "taken as the trip point" in logs[k]
+
+
+def test_offset_undecided_at_the_range_end_prints_no_figure(tmp_path):
+    # a trip point at the -40 mV end leaves the first step open, which is no answer
+    proj = scratch_project(tmp_path)
+    edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
+         STAND_IN.format(trip="-40m"))
+    _, logs = sim(proj, "comp_offset", "--samples", "2")
+    keys = [k for k in logs if "sample" in k]
+    assert len(keys) == 2
+    for k in keys:
+        assert figures(logs[k], "vos_mv") == []
+
+
 def test_noise_missing_measure_prints_no_figure(tmp_path):
     # a level the latch nodes never reach leaves the integration time unmeasured
     proj = scratch_project(tmp_path)
