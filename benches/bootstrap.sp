@@ -27,7 +27,7 @@ vin sn 0 pwl(0 0.36 {t0+0.5*tper} 0.36 {t0+0.5*tper+1n} 1.44 {t0+1.5*tper} 1.44 
 rsp sp inp 50
 rsn sn inn 50
 
-* both switches on their arrays, comparator input and top-plate wiring
+* both switches on their arrays, comparator input, top-plate reset (off) and wiring
 xbp inp topp smp vdda vddd 0 bootstrap
 xbn inn topn smp vdda vddd 0 bootstrap
 xap topp cm cm cm cm cm cm cm cm cm cm cm cdac
@@ -36,6 +36,9 @@ ccp topp 0 36f
 ccn topn 0 36f
 cwp topp 0 60f
 cwn topn 0 60f
+xrp topp cm rtoff vddd 0 top_reset
+xrn topn cm rtoff vddd 0 top_reset
+rrt rtoff 0 1k
 
 * third switch for on-resistance
 vcmr scmr 0 {vcm}
@@ -47,6 +50,7 @@ xbr inr topr smpr vdda vddd 0 bootstrap
 xar topr cmr cmr cmr cmr cmr cmr cmr cmr cmr cmr cmr cdac
 ccr topr 0 36f
 cwr topr 0 60f
+xrr topr cmr rtoff vddd 0 top_reset
 rsink topr 0 10k
 
 * power-up with empty capacitors
@@ -148,5 +152,6 @@ if ok > 0
 else
   echo "error: no bootstrap figures"
 end
+rusage everything
 .endc
 .end

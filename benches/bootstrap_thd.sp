@@ -23,7 +23,7 @@ vin sn 0 sin({vcm} {-amp} {fin})
 rsp sp inp 50
 rsn sn inn 50
 
-* both switches on their arrays, comparator input and top-plate wiring
+* both switches on their arrays, comparator input, top-plate reset (off) and wiring
 xbp inp topp smp vdda vddd 0 bootstrap
 xbn inn topn smp vdda vddd 0 bootstrap
 xap topp cm cm cm cm cm cm cm cm cm cm cm cdac
@@ -32,6 +32,9 @@ ccp topp 0 36f
 ccn topn 0 36f
 cwp topp 0 60f
 cwn topn 0 60f
+xrp topp cm rtoff vddd 0 top_reset
+xrn topn cm rtoff vddd 0 top_reset
+rrt rtoff 0 1k
 
 * power-up with empty capacitors
 .ic v(xbp.bt)=0 v(xbp.bb)=0 v(xbn.bt)=0 v(xbn.bb)=0 v(topp)=0 v(topn)=0
@@ -98,5 +101,6 @@ if ok > 0
 else
   echo "error: no held samples written"
 end
+rusage everything
 .endc
 .end

@@ -6,6 +6,8 @@
 .subckt side top h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 vrefh vrefl vcm vddd
 xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vcm cdac
 ctop top 0 60f
+xrst top vcm rt vddd 0 top_reset
+rrt rt 0 1k
 xs0 b0 h0 l0 vrefh vrefl vcm vddd 0 dac_sw scale=1
 xs1 b1 h1 l1 vrefh vrefl vcm vddd 0 dac_sw scale=1
 xs2 b2 h2 l2 vrefh vrefl vcm vddd 0 dac_sw scale=1
@@ -173,5 +175,6 @@ if ok > 0
 else
   echo "error: no figure"
 end
+rusage everything
 .endc
 .end
