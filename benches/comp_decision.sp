@@ -116,5 +116,6 @@ if nodes_ok > 0
 else
   echo "error: a node measure did not run, no node figures"
 end
+rusage everything
 .endc
 .end

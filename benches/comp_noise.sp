@@ -126,5 +126,6 @@ if $ok2 > 0
 else
   echo "error: no noise figure"
 end
+rusage everything
 .endc
 .end

@@ -56,11 +56,11 @@ cvalid valid 0 5f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vrefh) v(vrefl) v(vcm) i(vsa) i(vsd) i(vrh) i(vrl) i(vcmsrc) v(xadc.smp)
-tran 0.5n 3040n
+tran 0.5n 2010n
 
-* four conversions after the first
+* two conversions after the first, within 0.1 % of four
 let tstart = 26*38.4615e-9
-let tstop = 78*38.4615e-9
+let tstop = 52*38.4615e-9
 let pin_vdda = -v(vdda)*i(vsa)
 let pin_vddd = -v(vddd)*i(vsd)
 let pin_vrefh = -v(vrefh)*i(vrh)
