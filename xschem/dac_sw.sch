@@ -44,9 +44,8 @@ C {devices/lab_pin.sym} 20 -400 0 1 {name=l204 sig_type=std_logic lab=vddd}
 T {y = nor(hi, lo, gl, ghb): vcm wanted, with the vrefl
 and vrefh switches both off. Pull-ups 1.5 a device, 0.1
 a unit of scale on b8 and b9, so that Mc turns on soon
-after Ml or Mh turns off. The plate floats in between
-while the top plate moves, and a slower y let b9 fall
-to -0.12 v. ghb and gl fall last at the return. With
+after Ml or Mh turns off; the plate floats in between.
+ghb and gl fall last at the return. With
 ghb next to y, its edge took y 20 mV below vss in the
 small cells, so ghb is at the top and gl next to y.} 60 -440 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Myp2 L=0.15 W="'max(1.5, 0.1*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -89,9 +88,7 @@ C {devices/lab_pin.sym} 380 -500 0 0 {name=l233 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l234 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l235 sig_type=std_logic lab=ghb}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l236 sig_type=std_logic lab=vddd}
-T {ghb = not(gh) brings the vrefh switch's state into y.
-ck holds ghb against the gh edge at the return, which
-lifted it 45 mV over vddd without it.} 460 -540 0 0 0.18 0.18 {}
+T {ghb = not(gh) brings the vrefh switch's state into y.} 460 -540 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=Mkn L=0.15 W="0.42" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l237 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l238 sig_type=std_logic lab=ghb}
@@ -102,12 +99,9 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l241 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l242 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l243 sig_type=std_logic lab=gcb}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l244 sig_type=std_logic lab=vddd}
-T {gcb = not(y), one wide nfet to vss. At the return the
-sampling switch pulls the top plate and the b9 plate
-down by 0.7 v within 0.2 ns, and the Mc gate follows
-through the channel. Through a nand's two-device stack
-gcb fell 50 mV below vss; Mgn at 0.4 a unit of scale
-holds it within 5 mV. Mgp as wide, so that the rise of
+T {gcb = not(y), one wide nfet to vss. Mgn at 0.4 a
+unit of scale holds gcb at vss against a plate kicked
+through Mc's channel. Mgp as wide, so that the rise of
 y through the Mgn overlap lifts gcb less than 20 mV
 over vddd.} 460 -340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=Mgn L=0.15 W="'max(1.0, 0.4*scale)'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -173,7 +167,7 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l85 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l86 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l87 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l88 sig_type=std_logic lab=vddd}
-T {inverter drives cl and the Ml gate (about 6 fF
+T {inverter drives the Ml gate (about 6 fF
 on b9). Min 0.1 a unit of scale on b9 so that gl
 falls within the return's gap. Mip 0.3 a unit of
 scale from b7 up holds gl as glb rises, which
@@ -183,26 +177,3 @@ C {devices/lab_pin.sym} 380 700 0 0 {name=l89 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l90 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=Cy model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -230 0 0 {name=l93 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1200 -170 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=Cg model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -80 0 0 {name=l95 sig_type=std_logic lab=gcb}
-C {devices/lab_pin.sym} 1200 -20 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=Ch model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 70 0 0 {name=l97 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1200 130 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=Cl model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 220 0 0 {name=l99 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1200 280 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=Cb model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l101 sig_type=std_logic lab=glb}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 550 0 0 {name=Ck model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 520 0 0 {name=l249 sig_type=std_logic lab=ghb}
-C {devices/lab_pin.sym} 1200 580 0 0 {name=l250 sig_type=std_logic lab=vss}
-T {cy, cg, ch, cl, cb and ck, mim of 9 to 20 fF, hold the
-driver nodes at their rails while the next gate's edge
-couples in through its gate-drain overlap. Without them
-y fell 55 mV below vss as gcb rose 90 mV above vddd at
-the return (2.10 v across the gcb pull-up at ff_hot).} 1260 -260 0 0 0.18 0.18 {}
