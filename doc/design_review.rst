@@ -1,7 +1,7 @@
 Design review of pirouette-sar
 ==============================
 
-The findings of the design reviews of the plan (the project's architecture), R1 to R26, each with
+The findings of the design reviews of the plan (the project's architecture), R1 to R32, each with
 its failing case, its severity, the fix, the test or run that covers it, and its state. "Pending"
 means the part that shows it is not built yet; it stands in ``signoff/pending``.
 
@@ -260,3 +260,62 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
      - The fault adds about 0.85 mV rms to one term of the model and is entered against sndr.
      - The fault caught in CI.
      - Pending: the model is not built (fault_model in ``signoff/pending``).
+   * - R27
+     - The stress figure lent the largest line's overshoot (ph8, 2.0062 V at ff_hot) to every
+       device; judged against the clock's references the bootstrap's Mtop read 1.9827 V.
+     - medium
+     - tools/stress.py judges each instance against the reference inverters on the lines that
+       drive it (bootstrap: smp; comparator: clkc; each dac_sw: its two pair lines; top_reset:
+       rtop) and on the clock, prints a figure a cell, and the row takes the worst.
+     - tests/test_stress.py (a device over its own cell's allowance and under another line's
+       fails); the stress row.
+     - Met: 1.9796 V at ff_hot and 1.9656 V at slow −40 C 1.98 V, worst cell named in the run
+       (``signoff sim`` on the sources of this landing; CI figures in the README).
+   * - R28
+     - The stress row ran at ff_hot alone; at slow transistors, −40 C and 1.98 V the vrefh
+       switches read 2.132 V and the bootstrap 2.063 V.
+     - serious
+     - The stress row runs at ss_cold and ff_hot, both with vdda and vddd at 1.98 V
+       (``at = {vdd = 1.98, vddd = 1.98}``); the plates' dip mended at its cause (R32); the
+       bootstrap's Mdis at 0.6 µm and its cascode Mgc an lvt device; the dac_sw's six holding
+       MIMs, needless once no plate floats at the sample, removed.
+     - The stress row at both corners.
+     - Met at both (figures in R27); doc/failures.md holds each attempt.
+   * - R29
+     - vdda and vddd were never simulated apart.
+     - medium
+     - Four corners with the rails at opposite ends in runs/recorded.toml, for the comparator's
+       three benches and the bootstrap (``make rails-apart``); the bootstrap's settled error with
+       vddd above vdda is a row of its own, bootstrap_settle_rails.
+     - doc/runs.md, the rails apart; the row bootstrap_settle_rails.
+     - The comparator meets its rows at all four. bootstrap_settle_rails misses at fast 85 C
+       (0.328 LSB against 0.25) after five recorded attempts and stands in
+       ``signoff/pending``; it meets at slow −40 C (0.241 LSB).
+   * - R30
+     - The bootstrap's rows stood at ss_cold as their worst, while slow transistors at 85 C and
+       1.62 V read 84.1 ohm and 0.211 LSB.
+     - medium
+     - bootstrap_ron runs at ss_cold at both −40 C and 85 C; bootstrap_settle_slow_hot and
+       bootstrap_thd_slow_hot hold the other two rows at 85 C; reasons corrected.
+     - The three rows at that crossing.
+     - Met: 84.2 ohm, 0.177 LSB, −81.9 dBc (``signoff sim``, this landing's cell).
+   * - R31
+     - CI had no room for a slower host.
+     - serious
+     - ``patience = 3``; ``.ci/run`` prints the simulations' summed time (tools/sim_time.py);
+       the power bench over two conversions after the first (88.52 against 88.45 µW over four,
+       0.08 %); trtol 2 and 3 tried and not kept (doc/runs.md).
+     - CI's wall time and summed simulation time in each landing's note.
+     - See the README's CI figures.
+   * - R32
+     - The pairs returned to vcm on the edge that starts the sample, so each plate floated
+       while the sampling switch dragged the top plate (plates −0.153 to 1.583 V at slow −40 C
+       1.98 V).
+     - serious
+     - The pairs return at the falling edge of cycle 12, once d11 is captured, and a top-plate
+       reset switch (xschem/top_reset.sch, driven by the logic's new output rtop) holds both top
+       plates at vcm until the rising edge that starts the sample, and through reset.
+     - tests/rtl/tb_order.sv (the pairs' return and rtop at their edges), tb_reset.sv, the
+       logic's transistor test; the planted slip logic_return_with_sample; the stress row, which
+       prints each plate's range.
+     - Met: plates 0.207 to 1.583 V at slow −40 C 1.98 V and 0.213 to 1.585 V at ff_hot.

@@ -25,16 +25,20 @@ the model and the flow come next, and every row that they show stands in `signof
 Top-plate sampling with Vcm-based switching: while sampling every bottom plate sits at vcm; decision
 d_k (k = 1 .. 10) then moves the k-th largest capacitor pair, the p side to vrefl and the n side to
 vrefh when topp > topn, the other way otherwise; d11 moves nothing. One conversion is thirteen
-clocks of 26 MHz: two sampling, eleven decisions.
+clocks of 26 MHz: two sampling, eleven decisions. Once d11 is captured, at the falling edge of
+cycle 12, every pair returns to vcm and the top-plate reset switches hold both top plates at vcm
+until the rising edge that starts the next sample, so that the sampling switches close onto plates
+already at vcm and held there. In reset the top plates are held at vcm as well.
 
 | block | file | state |
 |---|---|---|
 | weights | tools/weights.py writes rtl/weights.svh and spice/weights.spice | built |
 | cdac (one side) | xschem/cdac.sch, typed out by tools/cdac_netlist.py | built (schematic) |
 | comparator | xschem/comparator.sch: StrongARM latch with MIM-held latch nodes, set-reset keeper latch | built (schematic) |
-| sar_logic | rtl/sar_logic.sv, synthesised to sky130_fd_sc_hd transistor cells | built |
+| sar_logic | rtl/sar_logic.sv, synthesised to sky130_fd_sc_hd transistor cells; ports as the architecture's, with rtop (top-plate reset) after clkc | built |
 | bootstrap (one a side) | xschem/bootstrap.sch: boost ramped behind the plate, turn-off referred to the boot capacitor's bottom node, feedthrough dummy, clock buffers on vddd | built (schematic) |
-| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver with held nodes, lvt pfet vcm switch whose gate is held by one wide inverter | built (schematic) |
+| dac_sw (ten a side) | xschem/dac_sw.sch: three-way switch, break-before-make driver, lvt pfet vcm switch whose gate is held by one wide inverter | built (schematic) |
+| top_reset (one a side) | xschem/top_reset.sch: lvt pfet from the top plate to vcm with its gate driven to vss, and its driver | built (schematic) |
 | sar_adc (top) | spice/sar_adc.spice, hand-written, with estimated wire loads | built |
 
 The bottom-plate switches take a width parameter `scale`: 1 for b0 to b4, then 2, 4, 8, 16 and 32

@@ -336,13 +336,68 @@ the tree as it is, without offset or fuzz.
 Seen: `make rails-apart` read bootstrap_settle at 0.254 LSB (ss, -40 C) and 0.274 LSB (ff, 85 C)
 with vdda at 1.62 V and vddd at 1.98 V, against 0.25 (doc/runs.md). The error grows with the
 input and the held difference is larger than the input, about 0.05 % at ±1.08 V.
-Cause: not traced. It comes with vddd above vdda, not with the level of either rail, since the
-reverse split reads 0.055 and 0.049 LSB and both rails at 1.98 V 0.033 LSB.
-Fix: none yet. The runs stand as misses.
+Cause: the turn-off kick (Ck from sk, a swing of vddd) and the pull-down of the boot capacitor's
+bottom node (Mdis, gate on sk) scale with vddd, while the boost and the switch's charge scale with
+vdda, so the share of the switch's charge left on the plate moves with the rails' difference.
+The reverse split reads 0.055 and 0.049 LSB, and both rails at 1.98 V 0.033 LSB.
+Attempts (`signoff sim` at both split corners, scratch copies of the cell; the other rows run
+beside them):
+1. Ck at 4 x 4 um: 0.133 and 0.088 LSB, but bootstrap_settle at ff_hot rose to 0.77 LSB, the
+   weaker kick no longer flipping gp over the fast Mgpf in time.
+2. Mgpt at 3 um: 0.251 and 0.267 LSB; its leakage at 85 C lifted gp in tracking, and ss at 85 C
+   read 118.6 ohm.
+3. Mgpt at 6/0.3 um: 0.228 and 0.182 LSB, but ss at 85 C read 104.5 ohm and 0.259 LSB.
+4. Mdis at 0.42 um: 0.210 and 0.413 LSB.
+5. Mdis at 0.6 um, the cell kept for the stress row: 0.241 and 0.328 LSB.
+Fix: none that keeps the rows at the three corners and at slow 85 C. The case is kept as the row
+bootstrap_settle_rails and stands in `signoff/pending` with 0.328 LSB. The error is a gain,
+which dc_linearity's best-fit line removes and which adds no noise or distortion.
+
+## Bootstrap: gp kicked 2.06 V over the boot capacitor's bottom node
+Seen: the stress deck at slow transistors, -40 C and 1.98 V on both rails read Mgb's gate and
+Mgpf's drain 2.062 V over bb at the switch's turn-off, against an allowance of 43.6 mV from the
+clock's reference there, and Mgc 2.036 V drain to source with the input at 1.5 V.
+Cause: Mdis pulls bb down while the kick through Ck still holds gp up and Mgpt, whose gate is
+the falling g, has not yet pulled gp onto bt; and Mgc's source sits a threshold under vdda,
+highest at slow -40 C with body effect.
+Attempts (a scratch deck of the bootstrap bench at that corner for the peak, then the cell's
+rows): Ck at 4 x 4 um (2.003 V, but bootstrap_settle 0.77 LSB at ff_hot); Mgpt at 3, 4 and 6/0.3
+um (2.00 V, but ss at 85 C read 104 to 119 ohm and ff at 85 C up to 77 ohm); Mdis at 0.42 um
+(2.002 V, but the split rails' gain at ff 0.413 LSB).
+Fix: Mdis at 0.6/0.15 (2.014 V at the turn-off) and Mgc an lvt device. The stress row reads
+1.9656 V at slow -40 C 1.98 V and 1.9796 V at ff_hot, the bootstrap 1.9656 and 1.9792 V.
+
+## Plates floating at the return while the sampling switch closed
+Seen: the stress deck at slow transistors, -40 C and 1.98 V read the vrefh switches' Mh at 2.132 V
+gate to drain on b8, the plates between -0.153 and 1.583 V.
+Cause: the pairs cleared and smp rose on the same edge, so each plate floated between its
+reference switch turning off and its vcm switch turning on (1.39 ns at ss_cold) while the
+sampling switch pulled the top plate by up to 0.9 V. Returning the pairs earlier alone would have
+left the top plate to float back to the previous sample and jump by up to 1.2 V at the sample.
+Fix: the pairs return at the falling edge of cycle 12, once d11 is captured, and a top-plate reset
+switch on each side (an lvt pfet 32/0.35 to vcm, its gate driven to vss) holds the top plates at
+vcm until the rising edge that starts the sample. The sampling switch now closes onto plates held
+at vcm and moves the top plate by at most 0.6 V. The plates read 0.207 to 1.583 V at slow -40 C
+1.98 V and 0.213 to 1.585 V at ff_hot, and the logic went from 190 to 184 cells, the return's
+gate replacing the clear of the stored pairs. The dac_sw's six holding MIMs, added against the
+kicks of this race, were then removed: the stress row and dac_settle read the same without them
+(1.9653 and 1.9796 V, 0.0139 LSB).
+
+## Bootstrap: the settled error at fast transistors and -40 C
+Seen: run at both ends of the temperature range at every process corner, the bootstrap bench read
+0.306 LSB at ff, -40 C, 1.98 V with the landed cell (a held difference of 1.07935 V for 1.08 V, a
+gain of about 0.9994) and 0.336 LSB with the mended one, against 0.25.
+Cause: not traced further than its form. It is the same turn-off charge split as the split-rail
+case, with the fastest devices.
+Fix: none yet. The case is listed here and in doc/runs.md; the rows hold at the three corners and
+at slow 85 C.
 
 ## comp_offset: a bisection step left the comparator unresolved
 Seen: at ss, -40 C, vdda 1.62 V and vddd 1.98 V, sample 20 of comp_offset stopped at its
 thirteenth step with both outputs low at the 27 ns read, so the row was not measured there.
 Cause: the step at −3.066 mV lay within about 1 µV of the sample's trip point, where the latch
-nodes stayed near 0.65 V for the 16.7 ns of evaluation before the read.
-Fix: none yet. The run stands as a miss.
+nodes stayed near 0.65 V for the 16.7 ns of evaluation before the read. A noiseless latch takes
+longest exactly at its trip point, and the search treated the open answer as a broken run.
+Fix: past the first two steps an answer still open at the read ends the search with that input
+as the trip point, and the log says so; an open answer at ±40 mV or a measure that did not run
+still fails.

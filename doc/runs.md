@@ -144,6 +144,27 @@ Each comp_decision and comp_noise run took 5 to 9 s, each comp_offset run of 30 
 another 589 to 662 s, and each bootstrap run 173 to 300 s, in wall time of runs/variant.sh with up
 to three runs at once and other work on the machine. The whole command took 22 minutes.
 
+The bootstrap was mended after these runs (Mdis at 0.6 um and an lvt cascode, for the stress
+row; doc/failures.md). The same bench on the mended cell, `signoff sim runs/recorded.toml
+bootstrap --corner C` on the cells of 452f1ca, schematic:
+
+| corner | bootstrap_ron | bootstrap_settle |
+|---|---|---|
+| ss_cold_vdda_high | stopped (below); 51.9 ohm with gmin 1e-13 | stopped; 0.116 LSB with gmin 1e-13 |
+| ss_cold_vddd_high | 57.7 ohm | 0.241 LSB |
+| ff_hot_vdda_high | 63.3 ohm | 0.160 LSB |
+| ff_hot_vddd_high | 67.4 ohm | 0.328 LSB, missed |
+
+At ss_cold_vdda_high ngspice stopped the run at the rising edge at 1.923 us ("timestep too
+small" on the on-resistance switch's input source) with the mended cell; the same deck with
+`gmin=1e-13` beside its own options ran through (a scratch copy, not committed), which marks the
+stop as numerical rather than a circuit that stops working. No row runs at that corner.
+The miss with vddd above vdda at fast 85 C is now the row bootstrap_settle_rails, which stands
+in `signoff/pending` after five recorded attempts (doc/failures.md). comp_offset at
+ss_cold_vddd_high, with the bisection that takes an open answer past its first two steps as the
+trip point, reads a sigma of 2.52 mV over the 30 samples (`signoff sim runs/recorded.toml
+comp_offset --corner ss_cold_vddd_high --samples 30`, 620b9f5's bench).
+
 ## The bootstrap at the slow hot crossing
 
 The same command ran the bootstrap bench and bootstrap_thd at ss_hot_low (ss, 85 C, 1.62 V on
@@ -157,6 +178,17 @@ both rails, high resistors and MIM), where the switch is slowest.
 
 The on-resistance and settled error repeat the crossing's on 12a9ff7. The distortion bench also
 printed an SNDR of 87.4 dB and an SFDR of 88.0 dBc over its 64 samples.
+
+On the mended cell (the cells of 452f1ca), the rows at that crossing read 84.2 ohm and 0.177 LSB
+(`signoff sim signoff/sar.toml bootstrap --corner ss_cold` with `at = {temp = [-40, 85]}`) and
+−81.9 dBc (`signoff sim signoff/sar.toml bootstrap_thd --corner ss_cold --at temp=85`); CI now
+holds all three there (bootstrap_ron, bootstrap_settle_slow_hot, bootstrap_thd_slow_hot).
+
+The same runs at both ends of the temperature range at each process corner found one more miss:
+at fast transistors, -40 C and 1.98 V the settled error reads 0.306 LSB with the landed cell and
+0.336 LSB with the mended one (0.25 allowed), a gain of the held sample; fast 85 C reads 0.051,
+typical 0.092 and 0.129 LSB at -40 and 85 C. It is listed here and in doc/failures.md and is not
+a row.
 
 ## The whole converter with a mismatch draw
 
@@ -240,6 +272,36 @@ since trtol 3 had already failed the half-step test.
 
 No trtol cheaper than 1 keeps the record, because trtol 2 and 3 keep every code and figure of
 the whole converter but leave the logic's edges unsettled by 97 and 93 ps, so trtol=1 stands.
+
+## Stress at both extremes, and the plates' range
+
+The stress row runs at ff_hot and at slow transistors, -40 C and 1.98 V on both rails with high
+resistors and MIM, each device judged against the references on its own cell's lines. Before the
+mend (the review's run outside the project on a367691) the slow corner read 2.089 V, the vrefh
+switches' Mh at 2.132 V, with the plates between -0.153 and 1.583 V. On the mended design
+(`signoff sim runs/recorded.toml stress --corner ss_cold_high` and `--corner ff_hot`, the cells
+of 452f1ca, schematic):
+
+| | slow, -40 C, 1.98 V | ff_hot |
+|---|---|---|
+| rail peak | 1.9797 V | 1.9796 V |
+| bootstrap (worst device, reference) | 1.9656 V (Mgn gs 2.0092 V, clock on vdda 2.0233 V) | 1.9792 V (Mtop gd 2.0007 V, clock on vdda 2.0011 V) |
+| dac_sw | 1.9651 V (b7 Myn1 gs 2.0087 V, clock on vdda) | 1.9796 V (b0 Myn1 gs 2.0028 V, ph0 2.0028 V) |
+| comparator | 1.9285 V (Mr1 gd 2.0094 V, clkc 2.0606 V) | 1.9533 V (Ms1 ds 1.9955 V, clkc 2.0217 V) |
+| top_reset | 1.9485 V | 1.9709 V |
+| stress_v (limit 1.98 V) | 1.9656 V | 1.9796 V |
+| lowest and highest plate | 0.2075 V (bp9), 1.5827 V | 0.2127 V (b9), 1.5845 V |
+
+The plates now stay within 0.1 V of the references' range (0.3 to 1.5 V) at both corners, because
+the pairs return half a cycle before the sample with the top plates held at vcm and no plate
+floats while the sampling switch moves its top plate.
+
+## The power bench over two conversions
+
+The power bench measured four conversions after the first (79 clock cycles). A scratch copy of
+it that also averaged the first two of them (`signoff sim signoff/sar.toml power --corner tt`,
+the cells of 452f1ca) read 88.523 µW over two and 88.448 µW over four, 0.08 % apart, so the bench
+now runs 52.3 cycles and averages two conversions after the first.
 
 ## CI's wall time
 
