@@ -3,7 +3,7 @@ import pytest
 
 from benchsim import figures, one, run_variants
 
-CELLS = ("bootstrap", "cdac")
+CELLS = ("bootstrap", "cdac", "top_reset")
 LSB = 1.2 / 515
 
 # a known resistor in place of the third switch, and a known extra drop at one input

@@ -3,7 +3,7 @@ import pytest
 
 from benchsim import figures, one, run_variants
 
-CELLS = ("bootstrap", "cdac")
+CELLS = ("bootstrap", "cdac", "top_reset")
 
 
 def third(level):

@@ -3,7 +3,7 @@ import pytest
 
 from benchsim import figures, one, run_variants
 
-CELLS = ("dac_sw", "cdac")
+CELLS = ("dac_sw", "cdac", "top_reset")
 LSB = 1.2 / 515
 C_TOP = 515 * 9.245e-15 + 60e-15
 C_KICK = 10e-15
