@@ -27,9 +27,17 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+# `signoff sim --corner tt` also runs a bench at each row's other temperatures and rails, so the
+# benches with such rows are pinned to the typical corner's own conditions
+PINNED = {"bootstrap", "bootstrap_thd"}
+TYPICAL = ("--at", "temp=27", "--at", "vdd=1.8", "--at", "vddd=1.8")
+TYPICAL_FOLDER = "tt_temp_27.0_vdd_1.8_vddd_1.8"
+
+
 def command(proj, bench, *extra):
+    pin = TYPICAL if bench in PINNED else ()
     return ["signoff", "sim", "--out", str(proj / "out"), "signoff/sar.toml", bench,
-            "--corner", "tt", *extra]
+            "--corner", "tt", *pin, *extra]
 
 
 def logs_of(proj):
@@ -37,7 +45,8 @@ def logs_of(proj):
     found = {}
     for log in (proj / "out").rglob("run.log"):
         post = log.with_name("post.log")
-        found[log.parent.name] = log.read_text() + (post.read_text() if post.is_file() else "")
+        name = "tt" if log.parent.name == TYPICAL_FOLDER else log.parent.name
+        found[name] = log.read_text() + (post.read_text() if post.is_file() else "")
     return found
 
 
