@@ -109,6 +109,33 @@ def test_known_codes(tmp_path):
     assert convs[0].decisions == decisions_for(123)
 
 
+def repeat_row(path, index, shift=0.0):
+    """The record with row index written twice, the copy's time moved by shift."""
+    lines = path.read_text().splitlines()
+    words = lines[index + 1].split()
+    words[0] = repr(float(words[0]) + shift)
+    lines.insert(index + 2, " ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_repeated_time_reads_the_same_codes(tmp_path):
+    # steps finer than the printed digits repeat a time; an edge there still counts once
+    want = [123, 515, 1000]
+    rec = record(tmp_path / "r.txt", want)
+    edge = int(round(16 * T / STEP))
+    repeat_row(rec, edge)
+    repeat_row(rec, 100)
+    convs = codes.conversions(codes.read_record(rec), W)
+    assert [c.dout for c in convs] == want
+
+
+def test_time_falling_back_fails(tmp_path):
+    rec = repeat_row(record(tmp_path / "r.txt", [123, 515]), 100, shift=-STEP / 2)
+    with pytest.raises(codes.CodesError, match="time falls back"):
+        codes.read_record(rec)
+
+
 def test_command_prints_codes_and_mid_error(tmp_path):
     rec = record(tmp_path / "r.txt", [100, 580, 900])
     res = run(tmp_path, rec, "--levels=-0.8,0.13,0.8")

@@ -71,8 +71,9 @@ def read_record(path) -> dict[str, np.ndarray]:
     if not np.all(np.isfinite(data)):
         raise CodesError(f"{p}: a value is not finite")
     rec = dict(zip(names, data.T))
-    if np.any(np.diff(rec["time"]) <= 0):
-        raise CodesError(f"{p}: time does not increase")
+    # ngspice can take steps finer than the record prints, so a time may repeat, never fall
+    if np.any(np.diff(rec["time"]) < 0):
+        raise CodesError(f"{p}: time falls back")
     return rec
 
 
