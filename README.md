@@ -67,57 +67,62 @@ specification's 2.344 mV.
 ## Results
 
 Every figure below comes from the schematic, with the logic as the kit's transistor cells. None
-comes from an extracted layout or from the model yet. Unless a row says otherwise, the run is CI
-(`.ci/run` on a fresh clone with an empty HOME) at a377b18; the recorded runs outside CI are in
-doc/runs.md.
+comes from an extracted layout or from the model yet. The run is `.ci/run` on a fresh clone with
+an empty HOME at 842bbcd, which ended in SIGNOFF FAIL on one run: dc_linearity at ff_hot stopped
+in tools/codes.py, whose check took a time repeated in the record (ngspice stepping finer than
+the record's nine digits) for a broken record. 905b1c0 reads such a record; read again, that
+record gives the codes below, but CI has not been run on 905b1c0. The recorded runs outside CI are
+in doc/runs.md.
 
 | row | limit (design) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function (mid_err) | ≤ 2 LSB | 0.331 | 0.506 | 0.006 |
-| conversion codes (−0.8, +0.13, +0.8 of full scale) | | 95, 583, 934 | 96, 582, 933 | 93, 583, 936 |
-| dc_linearity (inl) | ≤ 2 LSB | 0.429 | 0.371 | 0.314 |
-| dc_linearity codes (−0.9 … +0.9) | | 43, 231, 420, 609, 798, 986 | 44, 232, 420, 609, 797, 985 | 41, 230, 420, 609, 799, 988 |
-| supply_bounce (shift of the mean) | ≤ 1 LSB | 0 | 0 | 0 |
-| power | ≤ 400 µW (300) | 85.8 µW | | |
-| stress (own row) | ≤ 1.98 V | | | 1.9795 V |
+| function_tt, function (mid_err) | ≤ 2 LSB | 0.169 | 0.494 | 0.006 |
+| conversion codes (−0.8, +0.13, +0.8 of full scale) | | 94, 583, 935 | 96, 583, 933 | 93, 583, 936 |
+| dc_linearity (inl) | ≤ 2 LSB | 0.000 | 0.314 | not measured in CI (above) |
+| dc_linearity codes (−0.9 … +0.9) | | 42, 231, 420, 609, 798, 987 | 43, 232, 420, 609, 797, 986 | |
+| supply_bounce (shift of the mean) | ≤ 1 LSB | 0.125 | 0.125 | 0 |
+| power | ≤ 400 µW (300) | 80.1 µW | | |
+| stress (own row), rails at 1.98 V | ≤ 1.98 V | | 1.9653 V | 1.9796 V |
 | comp_decision | ≤ 5 ns (3) | | 2.43 ns | |
 | comp_noise (estimate from .noise) | ≤ 0.8 mV rms (0.5) | 0.25 | 0.19 | 0.30 |
 | comp_offset, σ of 30 samples (stretch 3 mV) | ≤ 5 mV (3) | 2.57 mV | | |
 | comp_held_node (own row) | ≥ 0 mV | 9.96 | 9.96 | 9.96 |
-| bootstrap_ron (own row) | ≤ 100 Ω (70) | | 59.6 Ω | |
-| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.023 | 0.097 | 0.129 |
-| bootstrap_thd (own row) | ≤ −70 dBc | −91.5 | −93.8 | −83.3 |
-| dac_settle (own row) | ≤ 0.5 LSB | | 0.0170 | |
-| dac_vcm (own row) | ≤ 0.5 mV | | 7.3e-6 | |
+| bootstrap_ron (own row), −40 C and 85 C | ≤ 100 Ω (70) | | 59.6 Ω, 84.2 Ω | |
+| bootstrap_settle (own row) | ≤ 0.25 LSB | 0.021 | 0.057 | 0.051 |
+| bootstrap_settle_slow_hot (own row), ss 85 C 1.62 V | ≤ 0.25 LSB | | 0.177 | |
+| bootstrap_settle_rails (own row), vdda 1.62 V, vddd 1.98 V | ≤ 0.25 LSB | | 0.241 | 0.328, unmet |
+| bootstrap_thd (own row) | ≤ −70 dBc | −88.4 | −86.9 | −88.4 |
+| bootstrap_thd_slow_hot (own row), ss 85 C 1.62 V | ≤ −70 dBc | | −81.9 | |
+| dac_settle (own row) | ≤ 0.5 LSB | | 0.0139 | |
+| dac_vcm (own row) | ≤ 0.5 mV | | 7.4e-6 | |
 
-Power by pin at tt: vdda 20.9, vddd 59.0, vrefh 7.4, vrefl −1.6 (that pin takes charge back) and
-vcm 0.1 µW. The comparator's new latch-node and integrating MIMs raised vdda from 9.5 µW, and
-the leaner logic took about 10 µW off vddd. The stress figure is the worst device less the
-overshoot of the kit's reference inverters on the clock and on every pair line: the worst devices
-are the dac_sw input devices gated by the pair line ph8, which peaks 26.6 mV over the 1.9795 V
-rail, as the reference on that line does. The comparator's worst device reads 1.9957 V, the
-bootstrap's 2.0043 V and every dac_sw device not gated by a pair line at most 2.0000 V against the
-reference's 2.0062 V. bootstrap_thd samples a coherent sine at 31/64 of 2 MS/s (0.969 MHz),
-−1 dBFS, 64 held samples, harmonics 2 to 9 (tools/spectrum.py).
+The stress row judges each cell's devices against the kit's reference inverters on the lines
+that drive that cell and on the clock, and prints each bottom plate's range; at slow −40 C the
+worst cell is the bootstrap (1.9653 V), at ff_hot a dac_sw input device against its own pair
+line (1.9796 V). The plates stay between 0.207 and 1.585 V (doc/runs.md). bootstrap_thd samples a
+coherent sine at 31/64 of 2 MS/s (0.969 MHz), −1 dBFS, 64 held samples, harmonics 2 to 9
+(tools/spectrum.py). bootstrap_settle_rails misses at fast 85 C with vddd above vdda, a gain of the
+held sample of about 1.0006 that the best-fit line removes; after five recorded attempts it
+stands in `signoff/pending` (doc/failures.md). The bootstrap's settled error at fast −40 C and
+1.98 V, 0.336 LSB, is listed in doc/runs.md and is not a row.
 
-The conversion codes show a gain of about 1.018 against the ideal line, the top-plate parasitic
-of the switches, the comparator and the estimated routes; the best-fit line of dc_linearity takes
-it out.
+Not met, or not built yet (every such row stands in `signoff/pending`): bootstrap_settle_rails,
+the model's rows (sndr, model_match), the logic's bench and flow rows, the drawn array, the model
+and the datasheet.
 
-Not met, or not built yet (every such row stands in `signoff/pending`): the model's rows (sndr,
-model_match), the logic's bench and flow rows, the drawn array, the model and the datasheet.
-
-Three planted faults in signoff/sar.toml must each fail a row or a test, and CI shows each caught:
-the comparator's input pair at the default length (comp_offset, 5.56 mV against 5, a thin margin
-that the mended comparator left as it was), the vcm switches at a quarter of their width
-(dac_settle, 20.2 LSB) and a reversed pair order in the logic (its Icarus test).
+Three planted faults in signoff/sar.toml must each fail a row or a test: the comparator's input
+pair at the default length (comp_offset), the vcm switches at a quarter of their width
+(dac_settle) and a reversed pair order in the logic (its Icarus test).
 
 ## Simulation cost
 
-The logic synthesises to 190 cells (2,425 transistors; `make logic`, build/logic/sar_logic.stat).
-The output code is the sum of the weights of the pairs stored at vrefl, so the logic holds no
-accumulator. Every deck that carries it runs `.option klu trtol=1`, because at the default trtol
-a flip-flop at ss, 85 C, 1.62 V took a late D (doc/failures.md). The logic's own test runs at five
+The logic synthesises to 184 cells (`make logic`, build/logic/sar_logic.stat), 2,344 transistors
+counted cell by cell from the kit's netlists (the same count gives 2,393 for the 190 cells before
+the return's gate replaced the clear of the stored pairs). The output code is the sum of the
+weights of the pairs stored at vrefl, so the logic holds no accumulator. Every deck that carries
+it runs `.option klu trtol=1`, because at the default trtol a flip-flop at ss, 85 C, 1.62 V took a
+late D (doc/failures.md); trtol 2 and 3 kept every code but moved the logic's edges by more than
+90 ps against a tenth of reltol, so they were not taken (doc/runs.md). The logic's own test runs at five
 crossings of the specification's ranges (tests/test_logic_tran.py); its runs start as soon as
 pytest has collected them, beside the other tests.
 

@@ -303,6 +303,28 @@ it that also averaged the first two of them (`signoff sim signoff/sar.toml power
 the cells of 452f1ca) read 88.523 µW over two and 88.448 µW over four, 0.08 % apart, so the bench
 now runs 52.3 cycles and averages two conversions after the first.
 
+## CI's wall time on this landing
+
+`.ci/run` on a fresh clone of 842bbcd with an empty HOME took 5,283 s on this machine: 689 s of
+tests and 4,594 s of sign-off, 4,199 s of it the rows, with the simulations' summed elapsed time
+33,786 s over 97 ngspice runs (tools/sim_time.py on its build/signoff) and memory in use peaking
+at 19.5 GB. It ended in SIGNOFF FAIL on one run (dc_linearity at ff_hot, a time repeated in its
+record; mended in 905b1c0), so its planted faults were not all judged, and CI has not been run
+again on 905b1c0.
+
+The same simulations ran about 1.8 times slower on this machine than in CI at a377b18 on the
+landing's host: dc_linearity at tt 1,223 s against 654 s, supply_bounce 2,837 to 2,996 s against
+1,548 to 1,656 s, the power bench 23.4 s a cycle against 13.1 s, with five jobs at a time in both.
+The design's own cost a cycle did not move: the conversion deck at ss_cold takes 10,510 accepted
+and 2,693 rejected points on the mended design against 10,353 and 2,544 on a367691 (the trtol
+trial's run). Scaled by 1.8, the sign-off part would take about 42 minutes on the landing's host
+and the whole CI about 49 minutes, over the 45 that the architecture sets; this is an estimate,
+not a run. The additions of this landing are the stress row's second corner and the bootstrap's
+four new runs (slow 85 C and the split rails) and three bootstrap_thd and bootstrap runs; the power
+bench lost 27 cycles. trtol 2 and 3 were tried and not kept (above). Levers left: the block
+benches' tests run one module after another and could start at collection like the logic's, and
+the stress row, listed after the locked rows, starts last.
+
 ## CI's wall time
 
 A clean clone's `.ci/run` with an empty HOME on the 8-core machine, before and after the levers
