@@ -319,9 +319,9 @@ The design's own cost a cycle did not move: the conversion deck at ss_cold takes
 and 2,693 rejected points on the mended design against 10,353 and 2,544 on a367691 (the trtol
 trial's run). Scaled by 1.8, the sign-off part would take about 42 minutes on the landing's host
 and the whole CI about 49 minutes, over the 45 that the architecture sets; this is an estimate,
-not a run. The additions of this landing are the stress row's second corner and the bootstrap's
-four new runs (slow 85 C and the split rails) and three bootstrap_thd and bootstrap runs; the power
-bench lost 27 cycles. trtol 2 and 3 were tried and not kept (above). Levers left: the block
+not a run. The additions of this landing are the stress row's second corner, four more runs of the
+bootstrap bench (ss_cold at -40 and 85 C beside its own, and the two split-rail corners) and one
+of bootstrap_thd; the power bench lost 27 cycles. trtol 2 and 3 were tried and not kept (above). Levers left: the block
 benches' tests run one module after another and could start at collection like the logic's, and
 the stress row, listed after the locked rows, starts last.
 
