@@ -100,30 +100,29 @@ bop outp 0 v = (v(inp) - v(inn) > {trip} + 50u) ? v(vdda) : 0
 bon outn 0 v = (v(inp) - v(inn) < {trip} - 50u) ? v(vdda) : 0"""
 
 
-def test_offset_undecided_step_is_the_trip_point(tmp_path):
-    # the bisection meets the open window at its sixth step (1.25 mV)
+def offset_logs_with_stand_in(tmp_path, trip):
+    """The two samples' logs of comp_offset with the stand-in comparator."""
     proj = scratch_project(tmp_path)
     edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
-         STAND_IN.format(trip="1.234m"))
+         STAND_IN.format(trip=trip))
     _, logs = sim(proj, "comp_offset", "--samples", "2")
     keys = [k for k in logs if "sample" in k]
     assert len(keys) == 2
-    for k in keys:
-        vos = figures(logs[k], "vos_mv")
+    return [logs[k] for k in keys]
+
+
+def test_offset_undecided_step_is_the_trip_point(tmp_path):
+    # the bisection meets the open window at its sixth step (1.25 mV)
+    for log in offset_logs_with_stand_in(tmp_path, "1.234m"):
+        vos = figures(log, "vos_mv")
         assert len(vos) == 1 and abs(vos[0] - 1.234) < 0.05
-        assert "taken as the trip point" in logs[k]
+        assert "taken as the trip point" in log
 
 
 def test_offset_undecided_at_the_range_end_prints_no_figure(tmp_path):
     # a trip point at the -40 mV end leaves the first step open, which is no answer
-    proj = scratch_project(tmp_path)
-    edit(proj / "benches" / "comp_offset.sp", "xdut inp inn clkc outp outn vdda 0 comparator",
-         STAND_IN.format(trip="-40m"))
-    _, logs = sim(proj, "comp_offset", "--samples", "2")
-    keys = [k for k in logs if "sample" in k]
-    assert len(keys) == 2
-    for k in keys:
-        assert figures(logs[k], "vos_mv") == []
+    for log in offset_logs_with_stand_in(tmp_path, "-40m"):
+        assert figures(log, "vos_mv") == []
 
 
 def test_noise_missing_measure_prints_no_figure(tmp_path):
