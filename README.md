@@ -66,14 +66,16 @@ specification's 2.344 mV.
 
 ## Results
 
-Every figure below comes from the schematic, with the logic as the kit's transistor cells. None
-comes from an extracted layout or from the model yet. The run is `.ci/run` on a fresh clone with
-an empty HOME at 842bbcd, which ended in SIGNOFF FAIL on one run: dc_linearity at ff_hot stopped
-in tools/codes.py, whose check took a time repeated in the record (ngspice stepping finer than
-the record's nine digits) for a broken record. 905b1c0 reads such a record; read again, that
-record gives its codes again, and `signoff sim signoff/sar.toml dc_linearity --corner ff_hot` on
-0088b7d reads the row at ff_hot; `make test` on a fresh clone of 0088b7d passed (248 tests), but
-the whole CI has not been run on it. The recorded runs outside CI are in doc/runs.md.
+Every figure below comes from the schematic, with the logic as the kit's transistor cells. The
+kit's cell netlists carry no junction areas and none of the wiring inside the cells, so the logic's
+share of the power (vddd) reads low. No figure below comes from an extracted layout or from the
+model yet. The run is `.ci/run` on a fresh clone with an empty HOME at 842bbcd, which ended in
+SIGNOFF FAIL on one run: dc_linearity at ff_hot stopped in tools/codes.py, whose check took a time
+repeated in the record (ngspice stepping finer than the record's nine digits) for a broken record.
+905b1c0 reads such a record; read again, that record gives its codes again, and `signoff sim
+signoff/sar.toml dc_linearity --corner ff_hot` on 0088b7d reads the row at ff_hot; `make test` on a
+fresh clone of 0088b7d passed (248 tests), but the whole CI has not been run on it. The recorded
+runs outside CI are in doc/runs.md.
 
 | row | limit (design) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -82,7 +84,7 @@ the whole CI has not been run on it. The recorded runs outside CI are in doc/run
 | dc_linearity (inl) | ≤ 2 LSB | 0.000 | 0.314 | 0.371 (`signoff sim` on 0088b7d, above) |
 | dc_linearity codes (−0.9 … +0.9) | | 42, 231, 420, 609, 798, 987 | 43, 232, 420, 609, 797, 986 | 40, 230, 420, 609, 799, 989 |
 | supply_bounce (shift of the mean) | ≤ 1 LSB | 0.125 | 0.125 | 0 |
-| power | ≤ 400 µW (300) | 80.1 µW | | |
+| power | ≤ 400 µW (300) | 80.1 µW (logic cells without junction areas) | | |
 | stress (own row), rails at 1.98 V | ≤ 1.98 V | | 1.9653 V | 1.9796 V |
 | comp_decision | ≤ 5 ns (3) | | 2.43 ns | |
 | comp_noise (estimate from .noise) | ≤ 0.8 mV rms (0.5) | 0.25 | 0.19 | 0.30 |
