@@ -306,9 +306,9 @@ means the part that shows it is not built yet; it stands in ``signoff/pending``.
        the power bench over two conversions after the first (88.52 against 88.45 µW over four,
        0.08 %); trtol 2 and 3 tried and not kept (doc/runs.md).
      - CI's wall time and summed simulation time in each landing's note.
-     - Not met: 5,283 s and 33,786 s of simulation on this machine, which ran the same
-       simulations about 1.8 times slower than the landing's host; about 49 minutes there by that
-       ratio (an estimate, doc/runs.md).
+     - Not met: 3,923 s and 24,578 s of simulation on this machine at e56c5db, which ran the
+       same simulations about 1.3 times slower than the landing's host; about 49 minutes there by
+       that ratio (an estimate, doc/runs.md).
    * - R32
      - The pairs returned to vcm on the edge that starts the sample, so each plate floated
        while the sampling switch dragged the top plate (plates −0.153 to 1.583 V at slow −40 C

@@ -69,19 +69,14 @@ specification's 2.344 mV.
 Every figure below comes from the schematic, with the logic as the kit's transistor cells. The
 kit's cell netlists carry no junction areas and none of the wiring inside the cells, so the logic's
 share of the power (vddd) reads low. No figure below comes from an extracted layout or from the
-model yet. The run is `.ci/run` on a fresh clone with an empty HOME at 842bbcd, which ended in
-SIGNOFF FAIL on one run: dc_linearity at ff_hot stopped in tools/codes.py, whose check took a time
-repeated in the record (ngspice stepping finer than the record's nine digits) for a broken record.
-905b1c0 reads such a record; read again, that record gives its codes again, and `signoff sim
-signoff/sar.toml dc_linearity --corner ff_hot` on 0088b7d reads the row at ff_hot; `make test` on a
-fresh clone of 0088b7d passed (248 tests), but the whole CI has not been run on it. The recorded
-runs outside CI are in doc/runs.md.
+model yet. The run is `.ci/run` on a fresh clone with an empty HOME at e56c5db, which passed with
+every unmet row in signoff/pending. The recorded runs outside CI are in doc/runs.md.
 
 | row | limit (design) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (mid_err) | ≤ 2 LSB | 0.169 | 0.494 | 0.006 |
 | conversion codes (−0.8, +0.13, +0.8 of full scale) | | 94, 583, 935 | 96, 583, 933 | 93, 583, 936 |
-| dc_linearity (inl) | ≤ 2 LSB | 0.000 | 0.314 | 0.371 (`signoff sim` on 0088b7d, above) |
+| dc_linearity (inl) | ≤ 2 LSB | 0.000 | 0.314 | 0.371 |
 | dc_linearity codes (−0.9 … +0.9) | | 42, 231, 420, 609, 798, 987 | 43, 232, 420, 609, 797, 986 | 40, 230, 420, 609, 799, 989 |
 | supply_bounce (shift of the mean) | ≤ 1 LSB | 0.125 | 0.125 | 0 |
 | power | ≤ 400 µW (300) | 80.1 µW (logic cells without junction areas) | | |

@@ -309,8 +309,8 @@ now runs 52.3 cycles and averages two conversions after the first.
 tests and 4,594 s of sign-off, 4,199 s of it the rows, with the simulations' summed elapsed time
 33,786 s over 97 ngspice runs (tools/sim_time.py on its build/signoff) and memory in use peaking
 at 19.5 GB. It ended in SIGNOFF FAIL on one run (dc_linearity at ff_hot, a time repeated in its
-record; mended in 905b1c0), so its planted faults were not all judged, and CI has not been run
-again on 905b1c0.
+record; mended in 905b1c0), so its planted faults were not all judged, and CI was not run again
+in that landing.
 
 The same simulations ran about 1.8 times slower on this machine than in CI at a377b18 on the
 landing's host: dc_linearity at tt 1,223 s against 654 s, supply_bounce 2,837 to 2,996 s against
@@ -324,6 +324,15 @@ bootstrap bench (ss_cold at -40 and 85 C beside its own, and the two split-rail 
 of bootstrap_thd; the power bench lost 27 cycles. trtol 2 and 3 were tried and not kept (above). Levers left: the block
 benches' tests run one module after another and could start at collection like the logic's, and
 the stress row, listed after the locked rows, starts last.
+
+`.ci/run` on a fresh clone of e56c5db with an empty HOME passed in 3,923 s on this machine: 524 s
+of tests and 3,399 s of sign-off, with the simulations' summed elapsed time 24,578 s over 97
+ngspice runs (tools/sim_time.py on its build/signoff). Every figure it printed (its values.csv and
+the codes in its logs) equals the one in the README's Results, dc_linearity at ff_hot included
+(0.371 LSB on the mended record), and its three planted faults were caught. The longest run was
+supply_bounce at ss_cold (2,153 s, against 1,548 to 1,656 s on the landing's host), so this machine
+ran about 1.3 times slower than that host. At that ratio CI would take about 49 minutes there, over
+the 45 that the architecture sets (an estimate, not a run).
 
 ## CI's wall time
 
